@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+# cli.py    Command line of delis
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from delis import cells, kit, template
+
+
+def _build(args) -> int:
+    from delis import build
+
+    written = build.build(args.cells, Path(args.out), args.kit)
+    for path in written:
+        print(path)
+    return 0
+
+
+def _unbuilt(command: str):
+    def run(args) -> int:
+        raise NotImplementedError(f"delis {command} is not built yet (see signoff/pending)")
+    return run
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="delis", description="Level-shifter library for IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="GDS, CDL, LEF and Verilog of each cell")
+    build.add_argument("cells", nargs="+")
+    build.add_argument("--out", default="build")
+    build.add_argument("--kit", default=kit.KIT_NAME)
+    build.set_defaults(run=_build)
+
+    char = commands.add_parser("char", help="Liberty per corner")
+    char.add_argument("cells", nargs="+")
+    char.add_argument("--corner", action="append", default=[])
+    char.set_defaults(run=_unbuilt("char"))
+
+    bank = commands.add_parser("bank", help="channel bank beside the kit's pads")
+    bank.add_argument("--out-ch", type=int, default=8)
+    bank.add_argument("--in-ch", type=int, default=4)
+    bank.add_argument("--out", default="build/bank")
+    bank.set_defaults(run=_unbuilt("bank"))
+
+    jitter = commands.add_parser("jitter", help="PRBS7 jitter of an extracted bank")
+    jitter.add_argument("bank")
+    jitter.add_argument("--pattern", default="prbs7")
+    jitter.set_defaults(run=_unbuilt("jitter"))
+    return top
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        return args.run(args)
+    except (cells.UnknownCell, kit.KitError, template.TemplateError, NotImplementedError,
+            ValueError, OSError) as error:
+        print(f"delis: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+"""Tests of rules/template.drc (delis template DRC deck).
+
+The layouts are drawn at test time by tests/cases/well_cases.py into a
+temporary folder (no GDS is committed).  KLayout start-up takes about two
+seconds, so all deck runs of this module are started together, in parallel,
+by one module fixture; each test then checks one run.
+
+Run:  /work/main/.venv/bin/python -m pytest tests/test_template_drc.py
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from cases import well_cases  # noqa: E402
+
+DECK = ROOT / "rules" / "template.drc"
+KLAYOUT = os.environ.get("KLAYOUT") or shutil.which("klayout") or "/usr/local/bin/klayout"
+
+RULES = ["NW.b1", "NBL.c", "NBL.d", "WELL.tie_none", "WELL.tie_multiple", "LABEL.none"]
+
+# case name -> violation classes that must be reported (all others must not)
+EXPECT: dict[str, set[str]] = {
+    # NW.b1: no nBuLay drawn, so only NW.b1 can decide
+    "nw_b1_fail": {"NW.b1"},            # VDD/VDDH NWell gap 1.79 um
+    "nw_b1_pass": set(),                # 1.81 um
+    "nw_b1_trial_1p44": {"NW.b1"},      # the 1.44 um gap that passed sign-off
+    # NBL.c: nBuLay = NWell on both wells; gap ~3.2 is above NW.b1 and NBL.d
+    "nbl_c_fail": {"NBL.c"},            # 3.19 um
+    "nbl_c_pass": set(),                # 3.21 um
+    # NBL.d: nBuLay on the VDDH well only; gap ~2.2 is above NW.b1, and
+    # NBL.c needs two nBuLay regions
+    "nbl_d_fail": {"NBL.d"},            # 2.19 um
+    "nbl_d_pass": set(),                # 2.21 um
+    # same supply, closer than any of the limits: not this deck's business
+    "same_supply": set(),               # two VDD wells 1.0 um apart
+    "same_supply_nbl": set(),           # two VDDH wells with nBuLay 1.0 um apart
+    # rule 4: ties
+    "untied_well": {"WELL.tie_none"},           # bare NWell, no tie, no label
+    "tied_unlabelled_well": {"WELL.tie_none"},  # tie to unlabelled Metal1
+    "signal_only_tie": {"WELL.tie_none"},       # tie reaches only a Metal2 signal label
+    "no_labels": {"WELL.tie_none", "LABEL.none"},
+    "empty_cell": {"LABEL.none"},
+    "two_supplies": {"WELL.tie_multiple"},      # one tie reaches VDD and VDDH
+    # hierarchy: wells and taps in a child cell, labels in the top cell
+    "hier_fail": {"NW.b1"},
+    "hier_pass": set(),
+    # ntap1 PCell geometry (NWell and nBuLay 0.24 um around Activ, no nSD)
+    "ntap1_like_pass": set(),
+    "ntap1_like_trial_1p44": {"NW.b1", "NBL.c", "NBL.d"},
+    # tie through a salicided butted tap; none under SalBlock
+    "butted_tap": set(),
+    "butted_tap_salblock": {"WELL.tie_none"},
+}
+
+
+@dataclass
+class Run:
+    rc: int
+    out: str
+    report: Path
+    counts: dict  # rule -> count from stdout
+
+    @property
+    def reported(self) -> set[str]:
+        return {r for r, n in self.counts.items() if n > 0}
+
+
+def _run(gds: Path | str, report: Path, *extra: str) -> Run:
+    cmd = [KLAYOUT, "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}", *extra]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    counts = {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\S+): (\d+) violations?$", out, re.M)}
+    return Run(p.returncode, out, report, counts)
+
+
+def _rdb_counts(path: Path) -> dict:
+    import klayout.rdb as rdb
+
+    db = rdb.ReportDatabase("")
+    db.load(str(path))
+    return {c.name(): c.num_items() for c in db.each_category()}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory) -> dict[str, Run]:
+    d = tmp_path_factory.mktemp("template_drc")
+    jobs = {}
+    for name in EXPECT:
+        gds = well_cases.write_case(name, d)
+        jobs[name] = (gds, d / f"{name}.lyrdb")
+    # inputs that must make the check fail to run
+    garbled = d / "garbled.gds"
+    garbled.write_bytes(b"this is not a GDS file\n" * 20)
+    truncated = d / "truncated.gds"
+    truncated.write_bytes(well_cases.write_case("nw_b1_pass", d / "t").read_bytes()[:150])
+    two_tops = well_cases.write_case("two_top_cells", d)
+    ok = well_cases.write_case("nw_b1_pass", d / "ok")
+    jobs["missing_input"] = (d / "does_not_exist.gds", d / "missing.lyrdb")
+    jobs["garbled_input"] = (garbled, d / "garbled.lyrdb")
+    jobs["truncated_input"] = (truncated, d / "truncated.lyrdb")
+    jobs["two_top_cells_no_topcell"] = (two_tops, d / "two_tops.lyrdb")
+    jobs["two_top_cells_with_topcell"] = (two_tops, d / "two_tops_ok.lyrdb", "-rd", "topcell=TOP")
+    jobs["absent_topcell"] = (ok, d / "absent_top.lyrdb", "-rd", "topcell=NO_SUCH_CELL")
+    jobs["given_topcell"] = (ok, d / "given_top.lyrdb", "-rd", "topcell=TOP")
+    with ThreadPoolExecutor(max_workers=max(2, os.cpu_count() or 2)) as ex:
+        futs = {k: ex.submit(_run, *v) for k, v in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+@pytest.mark.parametrize("name", list(EXPECT))
+def test_case(runs, name):
+    r = runs[name]
+    expected = EXPECT[name]
+    assert set(r.counts) == set(RULES), f"not one line per rule:\n{r.out}"
+    assert r.reported == expected, r.out
+    assert r.rc == (1 if expected else 0), r.out
+    assert ("RESULT: FAIL" if expected else "RESULT: PASS") in r.out
+    # the report database holds the same counts as the printed lines
+    assert r.report.is_file(), r.out
+    rdb_counts = _rdb_counts(r.report)
+    assert {k: rdb_counts.get(k, 0) for k in RULES} == r.counts
+
+
+@pytest.mark.parametrize(
+    "name",
+    ["missing_input", "garbled_input", "truncated_input", "two_top_cells_no_topcell", "absent_topcell"],
+)
+def test_cannot_run_fails(runs, name):
+    r = runs[name]
+    assert r.rc != 0, r.out
+    assert r.rc == 2, r.out
+    assert "RESULT: ERROR" in r.out
+    assert "RESULT: PASS" not in r.out
+    assert not r.counts, r.out  # no rule lines: nothing was checked
+
+
+@pytest.mark.parametrize("name", ["two_top_cells_with_topcell", "given_topcell"])
+def test_topcell_given(runs, name):
+    r = runs[name]
+    assert r.rc == 0, r.out
+    assert "RESULT: PASS" in r.out
+
+
+def test_nw_b1_reports_distance_and_supplies(runs):
+    import klayout.rdb as rdb
+
+    db = rdb.ReportDatabase("")
+    db.load(str(runs["nw_b1_fail"].report))
+    # (category_by_path would split the name at the dot)
+    cat = next(c for c in db.each_category() if c.name() == "NW.b1")
+    texts = [str(v) for it in db.each_item_per_category(cat.rdb_id()) for v in it.each_value()]
+    assert any("1.790 um" in t and "VDD" in t and "VDDH" in t for t in texts), texts
+
+
+def test_rule_values_named_at_top():
+    """The three limits appear once, as named constants, with the kit values."""
+    src = DECK.read_text()
+    for name, value in (("NW_b1", "1.80"), ("NBL_c", "3.20"), ("NBL_d", "2.20")):
+        assert len(re.findall(rf"^{name}\s*=\s*{re.escape(value)}\b", src, re.M)) == 1
