@@ -30,9 +30,9 @@ ROW_AND = (
 )
 
 CELLS = {
-    "ls_up_dcvs_x1": Cell("ls_up_dcvs_x1", "A", "block", SHIFTER_UP, "ls_up_dcvs:ls_up_dcvs", 1,
+    "ls_up_dcvs_x1": Cell("ls_up_dcvs_x1", "A", "block", SHIFTER_UP, "dcvs:ls_up_dcvs", 1,
                           {"A": "VDD", "Y": "VDDH"}),
-    "iso_and_lv": Cell("iso_and_lv", "A & EN", "row", ROW_AND, "iso_and_lv:iso_and_lv", None,
+    "iso_and_lv": Cell("iso_and_lv", "A & EN", "row", ROW_AND, "isolation:iso_and_lv", None,
                        {"A": "VDD", "EN": "VDD", "Y": "VDD"}),
 }
 
@@ -58,12 +58,12 @@ def component(name: str):
 
 
 def ls_up_dcvs(drive: int = 1):
-    from delis.cells.ls_up_dcvs import ls_up_dcvs as draw
+    from delis.cells.dcvs import ls_up_dcvs as draw
 
     return draw(drive)
 
 
 def iso_and_lv():
-    from delis.cells.iso_and_lv import iso_and_lv as draw
+    from delis.cells.isolation import iso_and_lv as draw
 
     return draw()

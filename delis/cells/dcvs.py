@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# ls_up_dcvs.py    DCVS up-shifter layout, pad-pitch block
+# dcvs.py    DCVS up-shifter layout, pad-pitch block
 # ---------------------------------------------------------------------------
 
 from delis import kit

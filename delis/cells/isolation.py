@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# iso_and_lv.py    Isolation AND, Y = A & EN, row cell on the kit's CoreSite
+# isolation.py    Isolation AND, Y = A & EN, row cell on the kit's CoreSite
 # ---------------------------------------------------------------------------
 #
 # A NAND2 (A, EN) drives an inverter; EN low clamps Y low. All devices are

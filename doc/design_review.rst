@@ -1,0 +1,124 @@
+Design review
+=============
+
+1. Findings of the plan review
+------------------------------
+
+The plan was reviewed for ordinary operation, limits and mode changes, and budgets before any cell was drawn. The table gives each finding with its severity, the fix taken into the design and the test or run that covers it. A status of open means that the part which carries the fix is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 18 7
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - IST buffers wired from a node to its own pull-up (E to MP1) give negative feedback, so the latch never settles and VDDH draws about 0.47 mA.
+     - high
+     - The buffer fed from one side drives the pull-up of the other side, which keeps the sense of the cross-coupling.
+     - logic and arcs of ls_up_ist_x1, a test that E and F reach both levels
+     - open (step 5)
+   * - R2
+     - With MP1 fully on, E cannot fall below a floor set by MP3 against MP1, above the threshold of any inverter on VDDH, so an IST fed from E never flips while VDDH draws 0.22 mA.
+     - high
+     - The IST takes its input from C and D. Its falling threshold must lie above their floor, both shifters share one core size, and the quiescent row catches a static path.
+     - spec rows ist_input_range and quiescent
+     - open (steps 2 and 5)
+   * - R3
+     - E and F fall slowly (body effect of MP3 and MP4) and stay well above Vthp within a bit, so an IST sized for a full swing never re-arms.
+     - high
+     - The IST is fed from C and D, and its thresholds must lie inside their swing within one bit at every corner, measured on the extracted ls_up_ist_x1.
+     - spec row ist_input_range, jitter bench
+     - open (steps 5 and 8)
+   * - R4
+     - Every hv n-well tied to VDDH starves the hv PMOS of ls_dn_x1's VDD inverter (16.6 nA instead of 32.6 uA) and feeds the dead I/O rail when VDDH is off.
+     - high
+     - Every n-well ties to the supply of its PMOS sources, and VDD wells are kept apart from VDDH wells. ls_up_dcvs_x1 already has a VDD well (MI_P) and a VDDH well.
+     - rules/template.drc on every cell, logic and arcs of ls_dn_x1, supply-order bench
+     - well rule in force; ls_dn_x1 open (step 6)
+   * - R5
+     - A planted fault that shrinks MN9 and MP9 moves Vth_L and Vth_H inward and widens the margin, so it can never fail ist_order.
+     - high
+     - The fault shrinks MP6 and MN6, which set the Schmitt window.
+     - [[fault]] ist_order
+     - open (step 4)
+   * - R6
+     - The CI budget was estimated for 8 cores, while CI has 2.
+     - high
+     - Budgets by count on 2 cores, short windows per edge, minutes printed per step and measured with taskset.
+     - make ci prints the minutes of every step
+     - in force
+   * - R7
+     - The contention ratio is 36% worse at sf, 1.08 V, 3.6 V than at the slow corner, so a DCVS sized at slow can fail there.
+     - medium
+     - The core is sized at cross_low with 30 mismatch samples, and cross_low joins make corners.
+     - schematic runs of doc/studies/dcvs_sizing.rst; make corners on the extracted cell
+     - schematic done; extracted open
+   * - R8
+     - Bank skew taken across IST and DCVS channels measures the cell gap, not skew.
+     - low
+     - Skew is taken among channels of one cell, and the IST to DCVS gap is printed apart.
+     - bank_skew row
+     - open (step 8)
+   * - R9
+     - The full sg13g2_IOPadAnalog netlist as a channel load makes ngspice crawl (900 s for 0.31 ns).
+     - high
+     - A lumped pad model fitted once to the full netlist and repeated by make corners.
+     - the fit script's test, make corners
+     - open (step 7)
+   * - R10
+     - Slow targets assumed that both edges scale alike from typ to slow.
+     - medium
+     - Slow delay target 720 ps, cells balanced over both corners.
+     - datasheet at both corners
+     - open (step 2)
+   * - R11
+     - With the IST fed from E and F, E and F rest near 0.85 V, so the IST inputs draw 9 uA to 18 uA from VDDH in both states.
+     - high
+     - The IST takes its input from C and D, which rest at the rails.
+     - spec rows quiescent and ist_input_range on ls_up_ist_x1
+     - open (step 5)
+   * - R12
+     - The kit's DRC deck joins every source to its drain, so NW.b1, NBL.c and NBL.d never fire between wells on different supplies. A 1.44 um VDD to VDDH well gap passed.
+     - high
+     - rules/template.drc checks the three gaps by supply from the labelled well ties, and a pending row starting with 'tool:' records the gap in signoff's drc.
+     - make check-template on every cell, tests just under and over each gap
+     - in force
+
+2. Cases of the second review
+-----------------------------
+
+A second reading of the plan raised five cases. Each was checked by the shortest run that could show it, or placed on the pending list where its part is not built. The rule that each unbuilt part must meet is stated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - id
+     - case
+     - result and rule
+     - status
+   * - S1
+     - The cascodes MN3 and MN4 carry only VDD on their gates. At sf, 1.08 V, 3.6 V the pull-down may be weaker at -40 C than at 125 C, and no corner of the plan covers that pairing.
+     - Corner cross_low_cold (sf, 1.08 V, 3.6 V, -40 C) is added to spec/corners.toml, and the core is sized to switch there in 30 mismatch samples (doc/studies/dcvs_sizing.rst).
+     - fixed at schematic level; extracted runs open in make corners
+   * - S2
+     - A short input pulse can leave ls_up_ist_x1 with C between its Schmitt thresholds, held high by the wrong threshold while both pull-ups and the pull-down fight.
+     - Rule for ls_up_ist_x1: the floor of C and of D with their own pull-up fully on must lie 25 mV or more below Vth_L, and a sweep of short input pulses must end with a valid Y and no static current.
+     - not built yet (unbuilt:bench:short_pulse)
+   * - S3
+     - Thin Metal1 rails carry the bank's VSS current, so eight out channels falling together lift the far cell's ground.
+     - Metal4 straps over both rails are added to the template and tied to the rails every 4.8 um (doc/studies/rail_drop.rst). A bank run with every out channel switching together is still to come.
+     - template fixed; bank run not built yet (unbuilt:bench:simultaneous_switching)
+   * - S4
+     - With VDD off, a DCVS latch may rest in either state, while a supply-order bench started by .nodeset always reports the state it was given.
+     - Rule for the supply-order bench: every latching cell is solved from both latch states with VDD at 0 V, and a level is printed only where both solutions agree, otherwise undefined, with the larger current.
+     - not built yet (unbuilt:bench:supply_order)
+   * - S5
+     - ls_dn_x1 inverts (Y = !A), so a PRBS7 checker behind it sees the complement and counts every bit as an error.
+     - Rule for core_if: each ls_dn_x1 output is inverted before its checker, and one loop from generator through both shifters to checker is simulated with the cells' Verilog.
+     - not built yet (unbuilt:bench:link_loop)

@@ -1,0 +1,50 @@
+# ---------------------------------------------------------------------------
+# test_layout.py    Device access geometry and the channel router
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from delis import kit
+from delis.layout import devices, route
+from delis.layout.devices import Size
+
+
+def component(name):
+    return kit.activate_pdk().Component(name)
+
+
+@pytest.mark.parametrize("ng", [1, 2, 3])
+def test_strips_follow_fingers(ng):
+    placed = devices.place(component(f"strips_{ng}"), "M", Size("sg13_hv_nmos", 1.0 * ng, 0.45, ng), 0, 0)
+    assert len(placed.strips) == ng + 1
+    assert placed.sources == list(range(0, ng + 1, 2))
+    assert placed.drains == list(range(1, ng + 1, 2))
+
+
+def test_two_nets_too_close_are_refused():
+    router = route.Router(component("clash"), [1.0], [5.0])
+    router.keep("A", 0.0, 0.0, 0.2, 1.0)
+    with pytest.raises(route.RouteError, match="meets A"):
+        router.keep("B", 0.40, 0.0, 0.6, 1.0)
+    router.keep("B", 0.42, 0.0, 0.6, 1.0)
+
+
+def test_same_net_may_touch():
+    router = route.Router(component("touch"), [1.0], [5.0])
+    router.keep("A", 0.0, 0.0, 0.2, 1.0)
+    router.keep("A", 0.2, 0.0, 0.4, 1.0)
+
+
+def test_track_taken_in_either_order():
+    for first, second in (((0.0, 2.0), (2.5, 4.0)), ((2.5, 4.0), (0.0, 2.0))):
+        router = route.Router(component(f"tracks_{first[0]}"), [1.0, 1.5], [5.0])
+        assert router.track("A", router.bottom, *first) == 1.0
+        assert router.track("B", router.bottom, *second) == 1.5
+        assert router.track("C", router.bottom, 10.0, 11.0) == 1.0
+
+
+def test_full_channel_is_refused():
+    router = route.Router(component("full"), [1.0], [5.0])
+    router.track("A", router.bottom, 0.0, 2.0)
+    with pytest.raises(route.RouteError, match="no free track for B"):
+        router.track("B", router.bottom, 1.0, 3.0)

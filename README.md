@@ -1,0 +1,68 @@
+# delis
+
+delis is a level-shifter cell library for the IHP SG13G2 process and the Python tool that draws, checks and characterises it. The cells carry logic between the 1.2 V core supply (VDD) and the 3.3 V I/O supply (VDDH) of a pad-ring I/O bank. Each cell is drawn from the kit's own device PCells, compared by LVS with a SPICE schematic written apart from the layout, extracted, and judged by the `signoff` command.
+
+## 1. Cells
+
+The library holds the cells below. The other cells of the plan are listed as unbuilt in signoff/pending.
+
+| cell | function | input domain | output domain | frame |
+|---|---|---|---|---|
+| ls_up_dcvs_x1 | Y = A, cascoded DCVS up-shifter | VDD | VDDH | pad-pitch block, 80 um by 15.12 um |
+| iso_and_lv | Y = A & EN, isolation AND | VDD | VDD | row cell on CoreSite, 2.40 um by 3.78 um |
+
+The pad-pitch width is the SIZE of sg13g2_IOPadAnalog in the kit's sg13g2_io LEF, read at build time. The shared frame (rails, straps, pin tracks, wells) is fixed in spec/template.toml.
+
+## 2. Set-up
+
+The tools below must be on PATH. They are not installed by the project.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, logic, Liberty, arcs and specification rows |
+| KLayout | the kit's PCells and DRC deck, rules/template.drc |
+| Magic, Netgen | extraction and LVS inside `signoff` |
+| ngspice | simulation inside `signoff` and the benches |
+| Python 3.12 | the `delis` package |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2`. The package is installed into a venv by uv with compiled bytecode, as .ci/run does. ihp-gdsfactory is installed with --no-deps. If ihp-gdsfactory can't be imported, the layer map is read from the kit's sg13g2.lyp instead.
+
+Two commands cover normal use:
+
+    make build      # every cell that exists, into build/
+    make ci         # unit tests, build, extraction, template rules, signoff run
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/delis.toml` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make ci` prints at the end.
+
+## 3. Commands
+
+Every command fails with a one-line error and a non-zero exit on an unknown cell, a missing `PDK_ROOT` or kit, or a garbled input, and writes nothing partial.
+
+| command | result |
+|---|---|
+| `delis build CELL... --out DIR` | GDS, CDL, LEF and Verilog of each cell in DIR/gds, DIR/cdl, DIR/lef, DIR/verilog |
+| `make views` | copies the built LEF and Verilog into lef/ and verilog/, which are committed |
+| `make check-template` | runs rules/template.drc (well gaps by supply) on every built cell |
+| `delis char`, `delis bank`, `delis jitter`, `make corners` | not built yet (signoff/pending) |
+
+From Python, the cells are gdsfactory Components:
+
+    from delis import cells
+    shifter = cells.ls_up_dcvs(drive=1)
+    gate = cells.iso_and_lv()
+
+## 4. Repository
+
+The folders follow the flow from drawing to sign-off.
+
+| folder | holds |
+|---|---|
+| delis/ | the package: cli.py, template.py, kit.py, layout/, cells/, views/ |
+| schematics/ | SPICE schematics, one per cell, never derived from the layout |
+| spec/ | template.toml, corners.toml |
+| benches/ | ngspice decks and study runners |
+| rules/ | template.drc (KLayout) |
+| signoff/ | delis.toml, delis.limits.toml (locked copy), pending |
+| lef/, verilog/ | committed views |
+| doc/ | design_review.rst, studies/ |
+| tests/ | unit tests, tests/cases (made here), tests/fixtures (taken from elsewhere) |
