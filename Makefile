@@ -32,14 +32,14 @@ views: build
 	cp $(OUT)/lef/*.lef lef/
 	cp $(OUT)/verilog/*.v verilog/
 
-extract: build
+extract:
 	signoff extract $(CONFIG)
 
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
 
-check-template: build
+check-template:
 	@mkdir -p $(OUT)/template
 	@for cell in $(CELLS); do \
 	  $(KLAYOUT) -b -r rules/template.drc -rd input=$(OUT)/gds/$$cell.gds -rd topcell=$$cell \

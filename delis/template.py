@@ -123,7 +123,7 @@ def load(path: Path = TEMPLATE, lef: Path | None = None) -> Template:
         "pad": ("lef", "macro", "out_pin", "in_pin", "pin_layer"),
         "block": ("height", "rows", "pin_layer", "pin_width", "pin_length", "track"),
         "row": ("height", "site", "width"),
-        "supply": ("rail_layer", "rail_width", "strap_layer", "strap_width", "via_pitch",
+        "supply": ("rail_layer", "rail_width", "strap_layers", "strap_width", "via_pitch",
                    "vddh_layer", "vddh_width", "vddh_y"),
         "wells": ("nwell_gap_um", "nbulay_gap_um", "nbulay_nwell_um", "latchup_um", "tie"),
     }.items():

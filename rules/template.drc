@@ -1,33 +1,18 @@
-# delis template design-rule deck (IHP SG13G2, KLayout DRC)
+# ---------------------------------------------------------------------------
+# template.drc    Well and nBuLay gaps by supply
+# ---------------------------------------------------------------------------
 #
-# Checks the well gaps that the kit deck cannot see between tapped wells on
-# different supplies (the kit deck joins every device's source to its drain, so
-# VDD, VDDH and VSS are one net for it), plus the tie of every NWell region.
+# The kit deck joins every source to its drain, so VDD, VDDH and VSS are one
+# net there and NW.b1, NBL.c and NBL.d never fire between tapped wells on
+# different supplies. This deck finds each well's supply from its labelled
+# tie instead and checks those gaps again.
 #
-#   NW.b1   NWell regions on different supplies             >= 1.80 um apart
-#   NBL.c   nBuLay regions on different supplies            >= 3.20 um apart
-#   NBL.d   nBuLay and NWell on different supplies          >= 2.20 um apart
-#   WELL.tie_none      NWell region not tied to any labelled supply
-#   WELL.tie_multiple  NWell region whose tie reaches two (or more) supplies
-#   LABEL.none         layout without any supply label
+# klayout -b -r rules/template.drc -rd input=CELL.gds [-rd topcell=NAME] -rd report=OUT.lyrdb
+# exits 0 when clean, 1 on violations, 2 when the check can't run.
 #
-# Usage:
-#   klayout -b -r rules/template.drc -rd input=CELL.gds [-rd topcell=NAME] \
-#           -rd report=OUT.lyrdb
-#
-# Exit status: 0 clean, 1 violations found, 2 the check could not run
-# (input missing or unreadable, top cell absent or ambiguous, internal error).
-#
-# How a well's supply is found: the deck builds the connectivity
-#   nBuLay - NWell - ntap (n+ Activ in NWell) - Cont - Metal1 - Via1 - Metal2
-#   - Via2 - Metal3 - Via3 - Metal4 - Via4 - Metal5 - TopVia1 - TopMetal1
-# (plus the salicide short of an ntap butted to p+ Activ, as the kit LVS does)
-# and extracts the nets flat.  Supply labels are the texts on Metal1.text
-# (8/25) and TopMetal1.text (126/25); each label is attached to the net of the
-# metal under its origin.  A net's supply set is the set of label strings
-# attached to it; two disjoint nets labelled with the same string are the same
-# supply.  A net without a supply label counts as a supply of its own (it is
-# "different" from every other net), so it is checked against everything.
+# Supplies are the texts on Metal1 (8/25) and TopMetal1 (126/25). A net with
+# no supply label counts as a supply of its own, so it is checked against
+# every other net.
 
 # ---------------------------------------------------------------------------
 # Rule values: kit rule names, values from the kit's

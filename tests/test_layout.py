@@ -48,3 +48,11 @@ def test_full_channel_is_refused():
     router.track("A", router.bottom, 0.0, 2.0)
     with pytest.raises(route.RouteError, match="no free track for B"):
         router.track("B", router.bottom, 1.0, 3.0)
+
+
+def test_short_ntap_is_refused():
+    from delis.layout import frame
+
+    with pytest.raises(kit.KitError, match="breaks NBL.a"):
+        frame.ntap(component("short_tap"), 0, 0, 1.0, 0.51)
+    frame.ntap(component("long_tap"), 0, 0, 1.0, 0.52)

@@ -1,12 +1,9 @@
-"""Tests of rules/template.drc (delis template DRC deck).
+# ---------------------------------------------------------------------------
+# test_template_drc.py    Cases of rules/template.drc
+# ---------------------------------------------------------------------------
 
-The layouts are drawn at test time by tests/cases/well_cases.py into a
-temporary folder (no GDS is committed).  KLayout start-up takes about two
-seconds, so all deck runs of this module are started together, in parallel,
-by one module fixture; each test then checks one run.
-
-Run:  /work/main/.venv/bin/python -m pytest tests/test_template_drc.py
-"""
+# KLayout takes about two seconds to start, so one module fixture runs every
+# case at once and each test reads its own run.
 
 from __future__ import annotations
 
@@ -27,7 +24,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 from cases import well_cases  # noqa: E402
 
 DECK = ROOT / "rules" / "template.drc"
-KLAYOUT = os.environ.get("KLAYOUT") or shutil.which("klayout") or "/usr/local/bin/klayout"
+KLAYOUT = os.environ.get("KLAYOUT") or shutil.which("klayout") or "klayout"
 
 RULES = ["NW.b1", "NBL.c", "NBL.d", "WELL.tie_none", "WELL.tie_multiple", "LABEL.none"]
 

@@ -41,7 +41,9 @@ RESULT = re.compile(rf"^\s*([\w().]+)\s*=\s*({NUMBER})", re.MULTILINE)
 
 
 def kit_models():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("run.py: PDK_ROOT is not set")
+    root = Path(os.environ["PDK_ROOT"])
     models = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     if not (models / "cornerMOSlv.lib").is_file():
         sys.exit(f"run.py: no IHP SG13G2 models under {root}")
@@ -52,12 +54,12 @@ def kit_models():
 # Run folders
 # -----------------------------------------------------------------------------
 
-def corner_include(corner, seed, models):
+def corner_include(corner, seed, models, netlist=SCHEMATIC):
     process, vdd, vddh, temp = CORNERS[corner]
     section = f"mos_{process}" + ("_mismatch" if seed else "")
     lines = [
         f"* corner.inc, {corner}" + (f", mismatch seed {seed}" if seed else ""),
-        f".include {SCHEMATIC}",
+        f".include {Path(netlist).resolve()}",
         f".lib {models / 'cornerMOSlv.lib'} {section}",
         f".lib {models / 'cornerMOShv.lib'} {section}",
         f".param vdd={vdd} vddh={vddh}",
@@ -68,21 +70,23 @@ def corner_include(corner, seed, models):
     return "\n".join(lines) + "\n"
 
 
-def prepare(out, corner, seed, deck, models):
+def prepare(out, corner, seed, deck, models, root, netlist=SCHEMATIC):
     name = corner if not seed else f"{corner}_seed{seed:02d}"
     folder = out / name / deck
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(BENCH / f"{deck}.cir", folder / f"{deck}.cir")
-    shutil.copy(BENCH / ".spiceinit", folder / ".spiceinit")
-    (folder / "corner.inc").write_text(corner_include(corner, seed, models))
+    # the kit's .spiceinit, with one thread per run
+    spiceinit = (root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    (folder / "corner.inc").write_text(corner_include(corner, seed, models, netlist))
     return folder
 
 
 def simulate(job):
     folder, deck, root = job
-    env = dict(os.environ, PDK_ROOT=str(root), OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", f"{deck}.cir"], cwd=folder, env=env,
                        stdout=log, stderr=subprocess.STDOUT, check=False)
@@ -206,14 +210,18 @@ def mismatch_table(samples):
 
 def main():
     parser = argparse.ArgumentParser(description="ls_up_dcvs_x1 corner and mismatch runs")
-    parser.add_argument("out", nargs="?", default="/tmp/dcvs_sizing", type=Path)
+    parser.add_argument("out", nargs="?", default=Path("build/dcvs_sizing"), type=Path)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--netlist", type=Path, default=SCHEMATIC,
+                        help="the cell's netlist, e.g. build/extracted/ls_up_dcvs_x1.spice")
     args = parser.parse_args()
     if shutil.which("ngspice") is None:
         sys.exit("run.py: ngspice not found")
     root, models = kit_models()
+    if not args.netlist.is_file():
+        sys.exit(f"run.py: netlist not found: {args.netlist}")
     corners = args.corner or list(CORNERS)
     args.out.mkdir(parents=True, exist_ok=True)
 
@@ -225,7 +233,7 @@ def main():
             for seed in range(1, args.samples + 1):
                 for deck in DECKS:
                     jobs.append((corner, seed, deck))
-    folders = [(prepare(args.out, c, s, d, models), d, root) for c, s, d in jobs]
+    folders = [(prepare(args.out, c, s, d, models, root, args.netlist), d, root) for c, s, d in jobs]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         values = list(pool.map(simulate, folders))
     raw = {}

@@ -13,22 +13,23 @@ def pad_pitch(component, router, keep_out: list[float]) -> template.Template:
     supply = frame["supply"]
     rail = supply["rail_width"]
     strap = supply["strap_width"]
-    metal, upper = supply["rail_layer"], supply["strap_layer"]
+    metal, straps = supply["rail_layer"], supply["strap_layers"]
 
     draw.boundary(component, width, height)
 
-    # Metal1 rails and their upper straps
+    # Metal1 rails and their straps, stacked to the top strap layer
     for net, y0, y1, s0, s1 in (
         ("VSS", 0.0, rail, 0.0, strap),
         ("VDD", height - rail, height, height - strap, height),
     ):
         draw.pin(component, net, metal, 0.0, y0, width, y1)
-        draw.pin(component, net, upper, 0.0, s0, width, s1)
+        for upper in straps:
+            draw.pin(component, net, upper, 0.0, s0, width, s1)
         y = (y0 + y1) / 2
         x = supply["via_pitch"] / 2
         while x < width - 0.5:
             if all(abs(x - other) > 1.2 for other in keep_out):
-                router.via(metal, upper, x, y, columns=3)
+                router.via(metal, straps[-1], x, y, columns=3)
                 router.keep(net, x - 0.56, y - 0.1, x + 0.56, y + 0.1)
             x += supply["via_pitch"]
 
@@ -72,10 +73,15 @@ def vddh_stack(component, router, x: float, y: float):
     router.keep("VDDH", x - 0.35, y - 0.305, x + 0.35, y + 0.305)
 
 
-def ntap(component, x: float, y: float, w: float):
-    tap = kit.pcell("ntap1", w=w, l=0.78)
+NTAP_MIN = 0.52    # the PCell's nBuLay grows 0.48 um, so shorter taps break NBL.a
+
+
+def ntap(component, x: float, y: float, w: float, l: float = 0.78):
+    if min(w, l) < NTAP_MIN:
+        raise kit.KitError(f"ntap1 of {w} by {l} um is under {NTAP_MIN} um and breaks NBL.a")
+    tap = kit.pcell("ntap1", w=w, l=l)
     draw.place(component, tap, x, y)
-    return (x + w / 2, y + 0.39)
+    return (x + w / 2, y + l / 2)
 
 
 def ptap(component, x: float, y: float, w: float):

@@ -33,7 +33,7 @@ device   type         W (um)   L (um)   ng   W/ng (um)  reason
 ======== ============ ======== ======== ==== ========== =====================================================
 MI_N     sg13_lv_nmos 1.0      0.13     1    1.0        drives only the MN2 gate and MI_P's drain
 MI_P     sg13_lv_pmos 2.0      0.13     1    2.0        twice MI_N, so A_N rises about as fast as it falls
-MN1, MN2 sg13_lv_nmos 4.0      0.13     2    2.0        strong enough that the hv cascode limits the stack, leakage 10 nA at 125 C
+MN1, MN2 sg13_lv_nmos 4.0      0.13     2    2.0        strong enough that the hv cascode limits the stack, leakage under 3 nA
 MN3, MN4 sg13_hv_nmos 6.0      0.45     2    3.0        weakest stack device (gate at VDD only), sized for the cross_low contention
 MP3, MP4 sg13_hv_pmos 3.0      0.45     2    1.5        four times MP1, so E sags far enough to turn MP2 on and F falls quickly
 MP1, MP2 sg13_hv_pmos 0.75     0.45     1    0.75       small enough that the pull-down wins even with MP1's gate at VSS at cross_low
@@ -49,9 +49,8 @@ MP4, a source follower with a raised threshold. E and F then meet on a plateau
 near VDDH/2 while MP1 charges C through MP3, and the output inverter waits for C.
 A wider MP1 shortens that edge but weakens the pull-down on the other edge, and a
 wider MN3 adds drain capacitance to C and lengthens it again. The sizes above were
-taken where the pull-down still wins with MP1 fully on at cross_low (section 6),
-which costs about 80 ps on the slow edge at typ against the fastest core that
-still switches in every corner.
+taken where the pull-down still wins with MP1 fully on at cross_low (section 7),
+which costs some speed on the slow edge against a wider MP1.
 
 3. Bench conditions
 ===================
@@ -60,7 +59,7 @@ Every figure comes from the runner benches/dcvs_sizing/run.py, which runs one
 ngspice process per deck with one thread, at most two at a time, each in its own
 run folder. The figures of this study were produced by::
 
-    python3 benches/dcvs_sizing/run.py /tmp/dcvs_sizing/final
+    python3 benches/dcvs_sizing/run.py build/dcvs_sizing
 
 The runner prints the tables of sections 4 and 7 and writes every figure to
 results.json in the output folder. The decks are the following.
@@ -79,7 +78,7 @@ are taken from 50% of VDD at A to 50% of VDDH at Y on the second 100 MHz cycle,
 and the VDDH energy is integrated over that cycle (one rise and one fall). The
 levels are read 10 ps before the end of each bit. The kit models are included
 with .lib of the process section of cornerMOSlv.lib and cornerMOShv.lib, and the
-mismatch runs use the *_mismatch sections.
+mismatch runs use the ``*_mismatch`` sections.
 
 4. Delays and energy
 ====================
@@ -117,18 +116,18 @@ below. The within-bit figures are the worst over the ten edges of the pattern,
 which include bits after runs of four. C and D are symmetric to each other, and
 so are E and F.
 
-============== ============ ============ ============ ============ ============ ============
-corner         C bit        E bit        Y bit        C DC         E DC         Y DC
-               low / high   low / high   low / high   low / high   low / high   low / high
-               (V)          (V)          (V)          (V)          (V)          (V)
-============== ============ ============ ============ ============ ============ ============
+============== ============= ============= ============= ============= ============= =============
+corner         C bit         E bit         Y bit         C DC          E DC          Y DC
+               low / high    low / high    low / high    low / high    low / high    low / high
+               (V)           (V)           (V)           (V)           (V)           (V)
+============== ============= ============= ============= ============= ============= =============
 typ            0.000 / 3.299 1.210 / 3.299 0.000 / 3.300 0.000 / 3.300 0.869 / 3.300 0.000 / 3.300
 slow           0.000 / 2.998 1.141 / 2.998 0.000 / 3.000 0.000 / 3.000 0.869 / 3.000 0.000 / 3.000
 fast           0.000 / 3.600 1.244 / 3.600 0.000 / 3.600 0.000 / 3.600 0.998 / 3.600 0.000 / 3.600
 cross_low      0.000 / 3.599 1.157 / 3.599 0.000 / 3.600 0.000 / 3.600 0.941 / 3.600 0.000 / 3.600
 cross_low_cold 0.000 / 3.600 1.280 / 3.600 0.000 / 3.600 0.000 / 3.600 0.992 / 3.600 0.000 / 3.600
-cross_high     0.000 / 3.000 1.231 / 2.999 0.000 / 3.000 0.000 / 3.000 0.884 / 3.000 0.000 / 3.000
-============== ============ ============ ============ ============ ============ ============
+cross_high     0.000 / 2.999 1.231 / 2.999 0.000 / 3.000 0.000 / 3.000 0.884 / 3.000 0.000 / 3.000
+============== ============= ============= ============= ============= ============= =============
 
 At slow, at 200 Mb/s, C and D come within 2.5 mV of their rails within one bit
 (the limit is 25 mV). F reaches 1.151 V and E 1.141 V within a bit, and both rest
@@ -152,15 +151,17 @@ cross_low_cold 0.05       0.00        0.01        0.00
 cross_high     0.33       0.01        0.00        0.01
 ============== ========== =========== =========== ============
 
-The largest is 10.2 nA, the leakage of MN1 (4 um, lv) at 125 C with A high,
-which flows from VDD through the input inverter's off PMOS and MN2. Over the 30
-mismatch samples at cross_low the largest is 13.1 nA, well under the 50 nA aim.
+The largest is 10.2 nA, drawn from VDD with A high at cross_low. It is the
+off-state leakage of MI_P (2 um, lv) with fast PMOS at 125 C. The leakage of the
+off pull-down switch, MN1 or MN2 under its cascode, reaches VDDH and stays at
+2.2 nA. Over the 30 mismatch samples at cross_low the largest current is
+13.1 nA, well under the 50 nA aim.
 
 7. Contention at cross_low and the cold corner
 ==============================================
 
 contention.cir answers whether -40 C is worse than 125 C at sf, 1.08 V and
-3.6 V with one operating point and one DC sweep of VDD (under 2 s per corner). A
+3.6 V with one operating point and one DC sweep of VDD (about 1 s per corner). A
 high is driven against a latch that holds C high. F is held either at its own DC
 rest level, taken from a second cell at rest with A low, or at VSS, which turns
 MP1 fully on and gives the floor of E set by MP3 against MP1 alone. The trip
@@ -179,11 +180,11 @@ cross_low_cold 0.992  0.147      2.078      0.965       1.062      2.306      1.
 At the operating VDD of 1.08 V the cold corner is not worse. C is pulled lower
 (0.147 V against 0.208 V with F at rest, 1.062 V against 1.220 V with MP1 fully
 on), and both edges are faster (tpLH 455 ps against 652 ps, tpHL 842 ps against
-1105 ps, section 4). The higher mobility at -40 C raises the pull-down current
-more than the 0.15 V rise of the cascode threshold takes away. Only the trip
+1105 ps, section 4). At 1.08 V the pull-down gains more from the higher
+mobility at -40 C than it loses to the higher cascode threshold. Only the trip
 voltage with F at rest is 10 mV higher cold (0.965 V against 0.955 V), because
 near the trip VDD the cascode overdrive is small and the threshold shift weighs
-more. The margin to 1.08 V is therefore 115 mV at 125 C and 115 mV at -40 C with
+more. The margin to 1.08 V is therefore 125 mV at 125 C and 115 mV at -40 C with
 F at rest, and 28 mV at both with MP1 fully on. The cell was sized so that both
 trip voltages stay below 1.08 V at both temperatures, and the mismatch runs were
 made at both.
@@ -191,7 +192,7 @@ made at both.
 8. Mismatch
 ===========
 
-Each mismatch sample is one run of the three decks with the kit's *_mismatch
+Each mismatch sample is one run of the three decks with the kit's ``*_mismatch``
 sections and ``.option seed=N`` for N = 1 to 30 in the run's corner.inc. In
 ngspice 45 the mismatch parameters are agauss() draws in the instance lines of
 the kit's subcircuits, evaluated once per instance at parse time, so each device
@@ -199,13 +200,13 @@ gets its own draw. ``set rndseed`` in .spiceinit did not make the draws
 repeatable, and ``.option seed`` in the netlist did. The results are listed
 below.
 
-============== ====== ============ ============ ================ =============== ==============
-corner         pass   tpLH max     tpHL max     VDD trip max,    C/D gap max     static max
-                      (ps)         (ps)         F rest (V)       (mV)            (nA)
-============== ====== ============ ============ ================ =============== ==============
-cross_low      30/30  676 (seed 2) 1159 (seed 9) 0.965 (seed 19) 1.0             13.1
-cross_low_cold 30/30  472 (seed 2) 889 (seed 9)  0.974 (seed 19) 0.4             0.05
-============== ====== ============ ============ ================ =============== ==============
+============== ====== ============= ============= =============== =========== ==========
+corner         pass   tpLH max      tpHL max      VDD trip max,   C/D gap max static max
+                      (ps)          (ps)          F rest (V)      (mV)        (nA)
+============== ====== ============= ============= =============== =========== ==========
+cross_low      30/30  676 (seed 2)  1159 (seed 9) 0.965 (seed 19) 1.0         13.1
+cross_low_cold 30/30  472 (seed 2)  889 (seed 9)  0.974 (seed 19) 0.4         0.05
+============== ====== ============= ============= =============== =========== ==========
 
 Every sample switches on every edge and reaches the rails within one bit. The
 standard deviation of tpLH is 14 ps at cross_low and 10 ps at cross_low_cold, and

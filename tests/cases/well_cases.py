@@ -1,20 +1,9 @@
-"""Small SG13G2 layouts for the template DRC deck tests.
+# ---------------------------------------------------------------------------
+# well_cases.py    Small well layouts for the template deck tests
+# ---------------------------------------------------------------------------
 
-Each case is drawn with klayout.db into a folder given at run time; no GDS is
-committed.  Every n-well tie is drawn as real geometry (the same stack that
-the ntap1 PCell and the cell routing produce):
-
-    NWell  >  Activ (covered by nSD)  >  Cont  >  Metal1
-    and, for VDDH, Metal1 > Via1 > Metal2 > Via2 > Metal3 > Via3 > Metal4
-                   > Via4 > Metal5 > TopVia1 > TopMetal1
-
-Supply labels: VDD and VSS as text on Metal1.text (8/25), VDDH as text on
-TopMetal1.text (126/25).
-
-Run as a script to write every case into a folder:
-
-    python tests/cases/well_cases.py OUTDIR
-"""
+# Every tie is real geometry: Activ under nSD in NWell, Cont and Metal1, and
+# for VDDH a via stack up to TopMetal1, where its label sits.
 
 from __future__ import annotations
 
@@ -331,6 +320,8 @@ def write_case(name: str, outdir: Path) -> Path:
 
 
 if __name__ == "__main__":
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "/tmp/template_drc/cases")
+    if len(sys.argv) != 2:
+        sys.exit("usage: well_cases.py OUTDIR")
+    out = Path(sys.argv[1])
     for n in CASES:
         print(write_case(n, out))

@@ -1,6 +1,0 @@
-* .spiceinit for the dcvs_sizing benches
-*******************************************************************************
-
-set num_threads=1
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
