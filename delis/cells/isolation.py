@@ -1,22 +1,10 @@
 # ---------------------------------------------------------------------------
-# isolation.py    Isolation AND, Y = A & EN, row cell on the kit's CoreSite
+# isolation.py    Isolation AND row cell, Y = A & EN
 # ---------------------------------------------------------------------------
-#
-# A NAND2 (A, EN) drives an inverter; EN low clamps Y low. All devices are
-# thin-oxide (sg13_lv_nmos / sg13_lv_pmos) on VDD and VSS.
-#
-# One NMOS strip and one PMOS strip, three straight gates, left to right
-# A, EN, INV (the inverter's gate, net Y_N):
-#
-#   PMOS  VDD | A | Y_N | EN | VDD | INV | Y
-#   NMOS  Y_N | A | n1  | EN | VSS | INV | Y      (n1 not contacted)
-#
-# Between the strips two Metal1 tracks: the lower one carries Y_N from the
-# NMOS drain (left end) and the PMOS drains (between A and EN) to the
-# inverter's gate contact; the upper one holds the A and EN input pads.
-# Taps, wells and implants follow the kit's sg13g2_stdcell frame: a p+ tap
-# under VSS and an n+ tap under VDD, full width; NWell from y = 1.75 to
-# 4.17 and 0.24 um past both sides; pSD from 1.76 to 3.60.
+
+# One NMOS and one PMOS strip share three straight gates (A, EN and the
+# inverter's Y_N). The series node between A and EN has no contact.
+# Taps, wells and implants follow the kit's standard-cell frame.
 
 from delis import kit, template
 from delis.layout import draw
@@ -115,7 +103,7 @@ def iso_and_lv() -> gf.Component:
     up_y0, up_y1 = round(low_y1 + 0.18, 3), round(low_y1 + 0.44, 3)   # A, EN
     col_bottom_p = round(up_y1 + 0.18, 3)   # PMOS columns that pass over a pad
 
-    # --- frame: boundary, wells, implants, taps, rails ---------------------
+    # frame, wells, implants, taps, rails
     draw.boundary(c, width, height)
     draw.box(c, "NWell", -NWELL_OUT, NWELL_Y, width + NWELL_OUT, height + TAP_HALF + NWELL_OUT)
     draw.box(c, "pSD", -PSD_OUT, PSD_Y0, width + PSD_OUT, PSD_Y1)
@@ -128,7 +116,7 @@ def iso_and_lv() -> gf.Component:
     draw.pin(c, "VSS", "Metal1", 0, -rail / 2, width, rail / 2)
     draw.pin(c, "VDD", "Metal1", 0, height - rail / 2, width, height + rail / 2)
 
-    # --- device strips and gates -------------------------------------------
+    # strips and gates
     draw.box(c, "Activ", ACT_X0, n_y0, act_x1, n_y1)
     draw.box(c, "Activ", ACT_X0, p_y0, act_x1, p_y1)
     endcap = 0.18  # Gat.c
@@ -147,7 +135,7 @@ def iso_and_lv() -> gf.Component:
     for x, y in ((a_cx0, up_cy0), (en_cx0, up_cy0), (inv_cx0, low_cy0)):
         draw.box(c, "Cont", x, y, x + CONT, y + CONT)
 
-    # --- diffusion contacts --------------------------------------------------
+    # diffusion contacts
     ny = (n_y0 + ACT_ENC, n_y1 - ACT_ENC)
     py_full = (p_y0 + ACT_ENC, p_y1 - ACT_ENC)
     py_short = (col_bottom_p + M1_END, p_y1 - ACT_ENC)
@@ -159,8 +147,7 @@ def iso_and_lv() -> gf.Component:
     p_c2 = _contacts(c, c2, *py_short, top_first=True)   # VDD
     p_c3 = _contacts(c, c3, *py_full)     # Y
 
-    # --- Metal1 ---------------------------------------------------------------
-    # supplies
+    # Metal1 supplies
     draw.box(c, "Metal1", c2, 0, c2 + CONT, n_c2[1] + M1_END)
     draw.box(c, "Metal1", c0, p_c0[0] - M1_END, c0 + CONT, height)
     draw.box(c, "Metal1", c2, p_c2[0] - M1_END, c2 + CONT, height)
