@@ -35,7 +35,8 @@ ROW_Y = 4.60                  # lower edge of every device's Activ
 GAP = 1.00                    # between two devices
 FEED = 0.80                   # width of a Metal2 feed column
 WELL_GAP = 2.00               # from an n-well to an NMOS of the next group
-BOTTOM_TRACKS = [0.80, 1.30, 1.80, 2.30, 2.80]
+TGO_GAP = 1.00                # from the thick-oxide region to a thin device
+BOTTOM_TRACKS = [2.80, 2.30, 1.80, 1.30, 0.80]   # nearest first
 
 
 def ls_up_dcvs(drive: int = 1):
@@ -85,29 +86,21 @@ def ls_up_dcvs(drive: int = 1):
     # input and pull-down switches
     feed("A", frame.track_x(cursor + FEED / 2 + 0.2, template))
     device("MI_N")
-    feed("A_N")
     device("MN1")
-    device("MN2")
     feed("N1")
-    feed("N2")
     substrate_left = placed["MI_N"].left
 
-    # cascodes
+    # output NMOS and the C-side cascode, beside the pad pin
     hv_left = cursor
-    device("MN3")
-    device("MN4")
-    feed("VDD")
-    cursor += WELL_GAP - GAP
-
-    # output NMOS beside the pad pin
     device("MO_N")
-    feed("Y")
+    feed("Y", max(cursor + FEED / 2, template.pad_span("out")[0] + 0.6))
     frame.pad_pin(component, router, "Y", "out", 1.0, template, middle=feeds["Y"])
+    device("MN3")
     cursor += WELL_GAP - GAP
 
-    # VDDH well: tap, output PMOS, clamp and cross-coupled PMOS
+    # VDDH well: output PMOS, clamp and cross-coupled PMOS, a tap at each end
     well_left = cursor
-    vddh_tap = frame.ntap(component, cursor + 0.62, ROW_Y, 1.5)
+    vddh_taps = [frame.ntap(component, cursor + 0.62, ROW_Y, 1.5)]
     cursor += 0.62 + 1.5 + GAP
     device("MO_P")
     feed("C")
@@ -117,26 +110,35 @@ def ls_up_dcvs(drive: int = 1):
     device("MP2")
     feed("F")
     device("MP4")
-    well_right = placed["MP4"].x + placed["MP4"].width + 0.62
+    vddh_taps.append(frame.ntap(component, cursor, ROW_Y, 1.5))
+    well_right = cursor + 1.5 + 0.62
     draw.box(component, "NWell", well_left, ROW_Y - 0.62, well_right,
              ROW_Y + max(sizes[n].finger for n in ("MP1", "MP2", "MP3", "MP4", "MO_P")) + 0.62)
-    draw.box(component, "ThickGateOx", hv_left - 0.2, ROW_Y - 1.3, well_right + 0.2, top_of_row + 0.1)
-    cursor = well_right + GAP
+    cursor = well_right + WELL_GAP
+
+    # D-side cascode and its switch
+    device("MN4")
+    draw.box(component, "ThickGateOx", hv_left - 0.2, ROW_Y - 1.3, placed["MN4"].right + 0.2, top_of_row + 0.1)
+    cursor += TGO_GAP
+    feed("N2")
+    feed("A_N")
+    device("MN2")
 
     # -----------------------------------------------------------------------
     # Frame, taps and supplies
     # -----------------------------------------------------------------------
 
-    frame.pad_pitch(component, router, keep_out=[feeds["A"], feeds["Y"], feeds["VDD"]])
-    frame.core_pin(component, router, "A", feeds["A"], template)
-
-    for x in (substrate_left, placed["MN3"].left, placed["MO_N"].left):
-        tap = frame.ptap(component, x, 0.60, 2.0)
-        draw.box(component, "Metal1", x + 0.07, 0.2, x + 1.93, tap[1])
-
     s = lambda name, index=0: (placed[name].strip_x(placed[name].sources[index]), placed[name].source_y)
     d = lambda name, index=0: (placed[name].strip_x(placed[name].drains[index]), placed[name].drain_y)
     g = lambda name: placed[name].gate
+    vdd_points = [g("MN3"), g("MN4"), s("MI_P"), vdd_tap]
+
+    frame.pad_pitch(component, router, keep_out=[feeds["A"], feeds["Y"]] + [x for x, _ in vdd_points])
+    frame.core_pin(component, router, "A", feeds["A"], template)
+
+    for x in (substrate_left, placed["MO_N"].left, placed["MN4"].left):
+        tap = frame.ptap(component, x, 0.60, 2.0)
+        draw.box(component, "Metal1", x + 0.07, 0.2, x + 1.93, tap[1])
 
     for name in ("MI_N", "MN1", "MN2", "MO_N"):
         x0, _ = s(name)
@@ -148,7 +150,8 @@ def ls_up_dcvs(drive: int = 1):
     for name in ("MP1", "MP2", "MO_P"):
         x0, y0 = s(name)
         frame.vddh_stack(component, router, x0 + 0.15, y0)
-    frame.vddh_stack(component, router, vddh_tap[0], vddh_tap[1])
+    for tap in vddh_taps:
+        frame.vddh_stack(component, router, *tap)
 
     # -----------------------------------------------------------------------
     # Signal nets
@@ -159,8 +162,8 @@ def ls_up_dcvs(drive: int = 1):
     router.connect("A_N", [g("MN2")], [d("MI_P"), d("MI_N")], feeds["A_N"])
     router.connect("N1", [s("MN3")], [d("MN1")], feeds["N1"])
     router.connect("N2", [s("MN4")], [d("MN2")], feeds["N2"])
-    router.connect("VDD", [g("MN3"), g("MN4"), s("MI_P"), vdd_tap], [], feeds["VDD"], reach=(top - 0.22,))
-    router.via("Metal1", "Metal2", feeds["VDD"], top - 0.22)
+    for point in vdd_points:
+        router.riser("VDD", point[0], point[1], top - 0.22)
     router.connect("C", [g("MO_P"), g("MO_N")], [d("MN3"), d("MP3")], feeds["C"])
     router.connect("D", [], [d("MN4"), d("MP4")])
     router.connect("E", [s("MP3"), g("MP2")], [d("MP1")], feeds["E"])

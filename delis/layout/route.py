@@ -65,6 +65,12 @@ class Router:
         self.keep(net, x - PAD / 2, low, x + PAD / 2, high)
         draw.box(self.component, "Metal2", x - WIRE / 2, low, x + WIRE / 2, high)
 
+    def riser(self, net: str, x: float, y0: float, y1: float):
+        """Metal2 from one Metal1 point straight to another, such as a rail."""
+        self.via("Metal1", "Metal2", x, y0)
+        self.via("Metal1", "Metal2", x, y1)
+        self.vertical(net, x, y0, y1)
+
     def horizontal(self, net: str, y: float, x0: float, x1: float):
         draw.box(self.component, "Metal3", min(x0, x1) - PAD / 2, y - WIRE / 2, max(x0, x1) + PAD / 2, y + WIRE / 2)
 
