@@ -31,12 +31,20 @@ SIZES = {
     },
 }
 
-ROW_Y = 4.60                  # lower edge of every device's Activ
+# ---------------------------------------------------------------------------
+# Floorplan (um)
+# ---------------------------------------------------------------------------
+
+NMOS_Y = 3.20                 # Activ bottom of the NMOS row
+PMOS_Y = 10.20                # Activ bottom of the PMOS row
+LOW = [1.80, 1.30, 0.80]      # Metal3 tracks below the NMOS row, nearest first
+MID = [7.10, 7.60, 8.10, 8.60]
+HIGH = [13.10, 13.60, 14.10]
 GAP = 1.00                    # between two devices
 FEED = 0.80                   # width of a Metal2 feed column
-WELL_GAP = 2.00               # from an n-well to an NMOS of the next group
-TGO_GAP = 1.00                # from the thick-oxide region to a thin device
-BOTTOM_TRACKS = [2.80, 2.30, 1.80, 1.30, 0.80]   # nearest first
+WELL_GAP = 4.00               # between the VDDH well and the VDD well
+Y_COLUMN = 0.60               # pad pin's left end to the output column
+STAGGER = 0.60                # PMOS drains clear of the NMOS drains below
 
 
 def ls_up_dcvs(drive: int = 1):
@@ -47,129 +55,139 @@ def ls_up_dcvs(drive: int = 1):
     gf = kit.activate_pdk()
     component = gf.Component(f"ls_up_dcvs_x{drive}")
     template = frame.template.default()
-
-    # -----------------------------------------------------------------------
-    # Device row, left to right
-    # -----------------------------------------------------------------------
-
-    top_of_row = ROW_Y + max(size.finger for size in sizes.values()) + 0.56
-    first_top = top_of_row + 0.45
-    top_tracks = []
-    while first_top + 0.5 * len(top_tracks) <= template.height - 0.44 - 0.45:
-        top_tracks.append(round(first_top + 0.5 * len(top_tracks), 3))
-    router = Router(component, BOTTOM_TRACKS, top_tracks)
-
+    top = template.height
+    router = Router(component, {"low": LOW, "mid": MID, "high": HIGH})
     placed: dict[str, devices.Placed] = {}
     feeds: dict[str, float] = {}
-    cursor = 0.6
 
-    def device(name):
-        nonlocal cursor
-        placed[name] = devices.place(component, name, sizes[name], cursor + devices.LEFT_REACH, ROW_Y)
-        cursor = placed[name].right + GAP
+    # -----------------------------------------------------------------------
+    # Rows, placed from the output column outwards
+    # -----------------------------------------------------------------------
 
-    def feed(net, x=None):
-        nonlocal cursor
-        feeds[net] = x if x is not None else cursor + FEED / 2
-        cursor = max(cursor, feeds[net] - FEED / 2) + FEED
+    x_y = template.pad_span("out")[0] + Y_COLUMN
 
-    # VDD well: tap and input PMOS
-    vdd_well_left = cursor
-    vdd_tap = frame.ntap(component, cursor + 0.3, ROW_Y, 1.0)
-    cursor += 1.3 + GAP
-    device("MI_P")
-    vdd_well_right = placed["MI_P"].x + placed["MI_P"].width + 0.31
-    draw.box(component, "NWell", vdd_well_left, ROW_Y - 0.31, vdd_well_right,
-             ROW_Y + sizes["MI_P"].finger + 0.31)
-    cursor = vdd_well_right + WELL_GAP
+    def row(order, y, start):
+        """Place devices and feed columns left to right from start."""
+        cursor = start
+        for item in order:
+            if item.startswith("|"):
+                feeds[item[1:]] = cursor + FEED / 2
+                cursor += FEED
+                continue
+            name, flip = item.rstrip("^"), item.endswith("^")
+            placed[name] = devices.place(component, name, sizes[name], cursor + devices.LEFT_REACH, y, flip)
+            cursor = placed[name].right + GAP
+        return cursor
 
-    # input and pull-down switches
-    feed("A", frame.track_x(cursor + FEED / 2 + 0.2, template))
-    device("MI_N")
-    device("MN1")
-    feed("N1")
-    substrate_left = placed["MI_N"].left
+    def width(order):
+        return row_width(order, sizes)
 
-    # output NMOS and the C-side cascode, beside the pad pin
-    hv_left = cursor
-    device("MO_N")
-    feed("Y", max(cursor + FEED / 2, template.pad_span("out")[0] + 0.6))
-    frame.pad_pin(component, router, "Y", "out", 1.0, template, middle=feeds["Y"])
-    device("MN3")
-    cursor += WELL_GAP - GAP
+    # NMOS: ^ marks a flipped device (gate and source above, drain below)
+    left_n = ["MN1", "|N1", "MN3", "MO_N^"]
+    right_n = ["MN4", "MN2^", "|A", "MI_N"]
+    left_p = ["MO_P"]
+    right_p = ["MP3^", "MP1", "|F", "|E", "MP2", "MP4^"]
 
-    # VDDH well: output PMOS, clamp and cross-coupled PMOS, a tap at each end
-    well_left = cursor
-    vddh_taps = [frame.ntap(component, cursor + 0.62, ROW_Y, 1.5)]
-    cursor += 0.62 + 1.5 + GAP
-    device("MO_P")
-    feed("C")
-    device("MP3")
-    device("MP1")
-    feed("E")
-    device("MP2")
-    feed("F")
-    device("MP4")
-    vddh_taps.append(frame.ntap(component, cursor, ROW_Y, 1.5))
-    well_right = cursor + 1.5 + 0.62
-    draw.box(component, "NWell", well_left, ROW_Y - 0.62, well_right,
-             ROW_Y + max(sizes[n].finger for n in ("MP1", "MP2", "MP3", "MP4", "MO_P")) + 0.62)
-    cursor = well_right + WELL_GAP
+    n_start = x_y - FEED / 2 - width(left_n)
+    row(left_n, NMOS_Y, n_start)
+    feeds["Y"] = x_y
+    n_end = row(right_n, NMOS_Y, x_y + FEED / 2)
 
-    # D-side cascode and its switch
-    device("MN4")
-    draw.box(component, "ThickGateOx", hv_left - 0.2, ROW_Y - 1.3, placed["MN4"].right + 0.2, top_of_row + 0.1)
-    cursor += TGO_GAP
-    feed("N2")
-    feed("A_N")
-    device("MN2")
+    tap = 1.5
+    p_start = x_y - FEED / 2 - width(left_p)
+    vddh_taps = [frame.ntap(component, p_start - tap, PMOS_Y, tap)]
+    row(left_p, PMOS_Y, p_start)
+    p_end = row(right_p, PMOS_Y, x_y + FEED / 2 + STAGGER)
+    vddh_taps.append(frame.ntap(component, p_end, PMOS_Y, tap))
+
+    finger = max(sizes[n].finger for n in ("MO_P", "MP1", "MP2", "MP3", "MP4"))
+    well = (p_start - tap - 0.62, PMOS_Y - 0.62, p_end + tap + 0.62, PMOS_Y + finger + 0.62)
+    draw.box(component, "NWell", *well)
+    draw.box(component, "ThickGateOx", well[0] - 0.2, PMOS_Y - 1.30, well[2] + 0.2, PMOS_Y + finger + 1.30)
+
+    # VDD well: input PMOS and its tap
+    vdd_left = well[2] + WELL_GAP
+    feeds["A_N"] = vdd_left + 0.31 + FEED / 2
+    feeds["pin_A"] = frame.track_x(well[2] + WELL_GAP / 2, template)
+    end = row(["MI_P"], PMOS_Y, vdd_left + 0.31 + FEED)
+    vdd_tap = frame.ntap(component, end, PMOS_Y, 1.0)
+    draw.box(component, "NWell", vdd_left, PMOS_Y - 0.31, end + 1.31,
+             PMOS_Y + max(sizes["MI_P"].finger, 0.78) + 0.31)
+
+    # thick oxide over each run of hv NMOS, gate contacts included
+    n_finger = max(sizes[n].finger for n in ("MN3", "MN4", "MO_N"))
+    for first, last in (("MN3", "MO_N"), ("MN4", "MN4")):
+        draw.box(component, "ThickGateOx", placed[first].x - 0.95, NMOS_Y - 1.30,
+                 placed[last].x + placed[last].width + 0.30, NMOS_Y + n_finger + 1.30)
 
     # -----------------------------------------------------------------------
     # Frame, taps and supplies
     # -----------------------------------------------------------------------
 
-    s = lambda name, index=0: (placed[name].strip_x(placed[name].sources[index]), placed[name].source_y)
-    d = lambda name, index=0: (placed[name].strip_x(placed[name].drains[index]), placed[name].drain_y)
+    s = lambda name: (placed[name].strip_x(0), placed[name].source_y)
+    d = lambda name: (placed[name].strip_x(1), placed[name].drain_y)
     g = lambda name: placed[name].gate
-    vdd_points = [g("MN3"), g("MN4"), s("MI_P"), vdd_tap]
+    vss_riser = n_start - 0.8
+    vdd_risers = [g("MN3"), s("MI_P"), vdd_tap]
+    keep = [feeds["pin_A"], x_y, vss_riser] + [x for x, _ in vdd_risers]
+    keep += [s(name)[0] for name in ("MN2", "MO_N")]
+    frame.pad_pitch(component, router, keep_out=keep)
+    frame.core_pin(component, router, "A", feeds["pin_A"], template)
+    frame.pad_pin(component, router, "Y", "out", 1.0, template, middle=x_y)
 
-    frame.pad_pitch(component, router, keep_out=[feeds["A"], feeds["Y"]] + [x for x, _ in vdd_points])
-    frame.core_pin(component, router, "A", feeds["A"], template)
-
-    for x in (substrate_left, placed["MO_N"].left, placed["MN4"].left):
-        tap = frame.ptap(component, x, 0.60, 2.0)
-        draw.box(component, "Metal1", x + 0.07, 0.2, x + 1.93, tap[1])
-
-    for name in ("MI_N", "MN1", "MN2", "MO_N"):
-        x0, _ = s(name)
-        draw.box(component, "Metal1", x0 - 0.15, 0.2, x0 + 0.15, placed[name].source_y)
-    for name in ("MP3", "MP4"):
-        x0, y0 = g(name)
-        draw.box(component, "Metal1", x0 - 0.2, 0.2, x0 + 0.2, y0)
-
-    for name in ("MP1", "MP2", "MO_P"):
+    for x in (n_start, n_end - 1.0):
+        frame.ptap(component, x, 0.60, 2.0)
+        draw.box(component, "Metal1", x + 0.07, 0.2, x + 1.93, 1.0)
+    for name in ("MN1", "MI_N"):
+        x0, y0 = s(name)
+        draw.box(component, "Metal1", x0 - 0.15, 0.2, x0 + 0.15, y0)
+    for name in ("MN2", "MO_N"):
+        router.riser("VSS", s(name)[0], s(name)[1], 0.22)
+    for name in ("MO_P", "MP1", "MP2"):
         x0, y0 = s(name)
         frame.vddh_stack(component, router, x0 + 0.15, y0)
-    for tap in vddh_taps:
-        frame.vddh_stack(component, router, *tap)
+    for x0, y0 in vddh_taps:
+        frame.vddh_stack(component, router, x0, y0)
+    for x0, y0 in vdd_risers:
+        router.riser("VDD", x0, y0, top - 0.22)
 
     # -----------------------------------------------------------------------
     # Signal nets
     # -----------------------------------------------------------------------
 
-    top = template.height
-    router.connect("A", [g("MI_P"), g("MI_N"), g("MN1")], [], feeds["A"], reach=(top - 0.5,))
-    router.connect("A_N", [g("MN2")], [d("MI_P"), d("MI_N")], feeds["A_N"])
-    router.connect("N1", [s("MN3")], [d("MN1")], feeds["N1"])
-    router.connect("N2", [s("MN4")], [d("MN2")], feeds["N2"])
-    for point in vdd_points:
-        router.riser("VDD", point[0], point[1], top - 0.22)
-    router.connect("C", [g("MO_P"), g("MO_N")], [d("MN3"), d("MP3")], feeds["C"])
-    router.connect("D", [], [d("MN4"), d("MP4")])
-    router.connect("E", [s("MP3"), g("MP2")], [d("MP1")], feeds["E"])
-    router.connect("F", [s("MP4"), g("MP1")], [d("MP2")], feeds["F"])
-    router.connect("Y", [], [d("MO_P"), d("MO_N")], feeds["Y"], reach=(0.5,))
+    router.connect("VDD", {"low": [g("MN3"), g("MN4")]})
+    router.connect("VSS", {"high": [g("MP3"), g("MP4")]}, reach=[(vss_riser, "high", 0.22)])
+    router.via("Metal1", "Metal2", vss_riser, 0.22)
+    router.connect("A", {"low": [g("MN1"), g("MI_N")], "mid": [g("MI_P")]},
+                   feeds=[(feeds["A"], "low", "mid")], reach=[(feeds["pin_A"], "mid", top - 0.5)])
+    router.connect("A_N", {"mid": [d("MI_N"), g("MN2")], "high": [d("MI_P")]},
+                   feeds=[(feeds["A_N"], "mid", "high")])
+    router.connect("N1", {"mid": [d("MN1")], "low": [s("MN3")]}, feeds=[(feeds["N1"], "mid", "low")])
+    router.connect("N2", {"low": [d("MN2"), s("MN4")]})
+    router.connect("C", {"mid": [d("MN3"), g("MO_N"), g("MO_P"), d("MP3")]})
+    router.connect("D", {"mid": [d("MN4"), d("MP4")]})
+    router.connect("E", {"high": [s("MP3"), d("MP1")], "mid": [g("MP2")]}, feeds=[(feeds["E"], "mid", "high")])
+    router.connect("F", {"high": [s("MP4"), d("MP2")], "mid": [g("MP1")]}, feeds=[(feeds["F"], "mid", "high")])
+    router.connect("Y", {"low": [d("MO_N")], "high": [d("MO_P")]}, feeds=[(x_y, "low", "high")],
+                   reach=[(x_y, "low", 0.5)])
 
-    if cursor > template.width:
-        raise kit.KitError(f"ls_up_dcvs_x{drive} needs {cursor:.2f} um, pad pitch is {template.width}")
+    if vdd_tap[0] + 1.0 > template.width or n_start < 0.5:
+        raise kit.KitError(f"ls_up_dcvs_x{drive} does not fit the {template.width} um pad pitch")
     return component
+
+
+def row_width(order, sizes) -> float:
+    """Width that row() takes for an order of devices and feeds."""
+    total = 0.0
+    for item in order:
+        if item.startswith("|"):
+            total += FEED
+        else:
+            size = sizes[item.rstrip("^")]
+            total += devices.LEFT_REACH + _activ_width(size) + devices.RIGHT_REACH + GAP
+    return total
+
+
+def _activ_width(size: Size) -> float:
+    device = kit.pcell(devices.KINDS[size.model][0], w=size.w, l=size.l, ng=size.ng)
+    return max(box.right for box in devices._boxes(device, "Activ"))

@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass, field
 
+import klayout.db as kdb
+
 from delis import kit
 from delis.layout import draw
 
@@ -57,10 +59,15 @@ class Placed:
     y: float
     strips: list[tuple[float, float]] = field(default_factory=list)
     width: float = 0.0
+    flip: bool = False
 
     # -----------------------------------------------------------------------
     # Terminals in cell coordinates
     # -----------------------------------------------------------------------
+
+    def local_y(self, y: float) -> float:
+        """Cell y of a height given against an unflipped device's Activ."""
+        return self.y + (self.size.finger - y if self.flip else y)
 
     def strip_x(self, index: int) -> float:
         x0, x1 = self.strips[index]
@@ -77,19 +84,23 @@ class Placed:
     @property
     def gate(self) -> tuple[float, float]:
         x0, x1, y0, y1 = GATE_METAL
-        return (self.x + sum(GATE_CONT_X) / 2, self.y + (y0 + y1) / 2)
+        return (self.x + sum(GATE_CONT_X) / 2, self.local_y((y0 + y1) / 2))
 
     @property
     def source_y(self) -> float:
-        return self.y + sum(SOURCE_BAR) / 2
+        return self.local_y(sum(SOURCE_BAR) / 2)
 
     @property
     def drain_y(self) -> float:
-        return self.y + self.size.finger + DRAIN_GAP + BAR_HEIGHT / 2
+        return self.local_y(self.size.finger + DRAIN_GAP + BAR_HEIGHT / 2)
+
+    @property
+    def bottom(self) -> float:
+        return min(self.local_y(SOURCE_BAR[0]), self.local_y(self.size.finger + DRAIN_GAP + BAR_HEIGHT))
 
     @property
     def top(self) -> float:
-        return self.y + self.size.finger + DRAIN_GAP + BAR_HEIGHT
+        return max(self.local_y(SOURCE_BAR[0]), self.local_y(self.size.finger + DRAIN_GAP + BAR_HEIGHT))
 
     @property
     def left(self) -> float:
@@ -99,51 +110,57 @@ class Placed:
     def right(self) -> float:
         return self.x + self.width + RIGHT_REACH
 
-    @property
-    def activ(self) -> tuple[float, float, float, float]:
-        return (self.x, self.y, self.x + self.width, self.y + self.size.finger)
 
+def place(component, name: str, size: Size, x: float, y: float, flip: bool = False) -> Placed:
+    """Kit PCell with a gate strap, a gate contact and source and drain bars.
 
-def place(component, name: str, size: Size, x: float, y: float) -> Placed:
-    """Kit PCell with a gate strap, a gate contact and source and drain bars."""
+    Unflipped, the gate contact and the source bar lie below the Activ and
+    the drain bar above it. A flipped device is mirrored about its Activ.
+    """
     kind, _ = KINDS[size.model]
     device = kit.pcell(kind, w=size.w, l=size.l, ng=size.ng)
-    draw.place(component, device, x, y)
-
     finger = size.finger
-    strips = sorted(
+    if flip:
+        instance = component.create_inst(device)
+        instance.dtrans = kdb.DTrans(0, True, x, y + finger)
+    else:
+        draw.place(component, device, x, y)
+
+    strips = sorted({
         (box.left, box.right)
         for box in _boxes(device, "Metal1")
         if abs(box.bottom) < 1e-6 and abs(box.top - finger) < 1e-6
-    )
-    strips = sorted(set(strips))
+    })
     if len(strips) != size.ng + 1:
         raise kit.KitError(f"{name}: PCell {kind} gave {len(strips)} source/drain strips for ng={size.ng}")
     gates = sorted({(box.left, box.right) for box in _boxes(device, "GatPoly")})
     width = max(box.right for box in _boxes(device, "Activ"))
-    placed = Placed(name, size, x, y, strips, width)
+    placed = Placed(name, size, x, y, strips, width, flip)
+
+    def rect(layer, x0, y0, x1, y1):
+        draw.box(component, layer, x + x0, placed.local_y(y0), x + x1, placed.local_y(y1))
 
     # gate strap and contact
-    draw.box(component, "GatPoly", x + GATE_POLY_X[0], y + POLY_BAR[0], x + gates[-1][1], y + POLY_BAR[1])
-    draw.box(component, "Cont", x + GATE_CONT_X[0], y - 0.39, x + GATE_CONT_X[1], y - 0.23)
+    rect("GatPoly", GATE_POLY_X[0], POLY_BAR[0], gates[-1][1], POLY_BAR[1])
+    rect("Cont", GATE_CONT_X[0], -0.39, GATE_CONT_X[1], -0.23)
     gx0, gx1, gy0, gy1 = GATE_METAL
-    draw.box(component, "Metal1", x + gx0, y + gy0, x + gx1, y + gy1)
+    rect("Metal1", gx0, gy0, gx1, gy1)
 
-    # source bar below, drain bar above
+    # source bar below the Activ, drain bar above it
     for indices, (y0, y1) in (
-        (placed.sources, (y + SOURCE_BAR[0], y + SOURCE_BAR[1])),
-        (placed.drains, (y + finger + DRAIN_GAP, y + finger + DRAIN_GAP + BAR_HEIGHT)),
+        (placed.sources, SOURCE_BAR),
+        (placed.drains, (finger + DRAIN_GAP, finger + DRAIN_GAP + BAR_HEIGHT)),
     ):
         left = min(strips[i][0] for i in indices)
         right = max(strips[i][1] for i in indices)
         bar_left = left - 0.07
-        draw.box(component, "Metal1", x + bar_left, y0, x + max(right + 0.07, bar_left + 0.67), y1)
+        rect("Metal1", bar_left, y0, max(right + 0.07, bar_left + 0.67), y1)
         for i in indices:
             s0, s1 = strips[i]
-            if y0 < y:
-                draw.box(component, "Metal1", x + s0, y0, x + s1, y)
+            if y0 < 0:
+                rect("Metal1", s0, y0, s1, 0)
             else:
-                draw.box(component, "Metal1", x + s0, y + finger, x + s1, y1)
+                rect("Metal1", s0, finger, s1, y1)
     return placed
 
 

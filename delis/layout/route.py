@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# route.py    Two-channel router on Metal2 drops and Metal3 tracks
+# route.py    Channel router on Metal2 drops and Metal3 tracks
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -38,8 +38,7 @@ class Segment:
 @dataclass
 class Router:
     component: object
-    bottom: list[float]
-    top: list[float]
+    channels: dict[str, list[float]]
     metal2: list[Segment] = field(default_factory=list)
     used: dict[float, list[tuple[float, float, str]]] = field(default_factory=dict)
 
@@ -78,39 +77,49 @@ class Router:
     # Tracks
     # -----------------------------------------------------------------------
 
-    def track(self, net: str, tracks: list[float], x0: float, x1: float, prefer: float | None = None) -> float:
-        order = sorted(tracks, key=lambda y: abs(y - prefer)) if prefer is not None else tracks
-        for y in order:
+    def track(self, net: str, tracks: list[float], x0: float, x1: float) -> float:
+        for y in tracks:
             if all(x1 + TRACK_CLEAR <= a or b + TRACK_CLEAR <= x0 for a, b, _ in self.used.get(y, [])):
                 self.used.setdefault(y, []).append((x0, x1, net))
                 return y
         raise RouteError(f"no free track for {net} between x {x0:.2f} and {x1:.2f}")
 
-    def connect(self, net: str, bottom: list[tuple[float, float]], top: list[tuple[float, float]],
-                feed: float | None = None, reach: tuple[float, ...] = ()):
-        """Join Metal1 points below the devices to points above them.
+    def connect(self, net: str, terminals: dict[str, list[tuple[float, float]]],
+                feeds: list[tuple[float, str, str]] = (), reach: list[tuple[float, str, float]] = ()):
+        """Join Metal1 terminals through the channels.
 
-        bottom and top hold (x, y) of Metal1 terminals. feed is the x of the
-        Metal2 column that joins the two channels, and reach lists further
-        heights that column runs to (a pin, a rail).
+        terminals maps a channel to the (x, y) of Metal1 points that drop to
+        it. feeds are Metal2 columns (x, channel, channel) that join two
+        channels, and reach holds columns (x, channel, y) from a channel's
+        track to a pin or rail.
         """
+        spans: dict[str, list[float]] = {}
+        for channel, points in terminals.items():
+            spans.setdefault(channel, []).extend(x for x, _ in points)
+        for x, first, second in feeds:
+            spans.setdefault(first, []).append(x)
+            spans.setdefault(second, []).append(x)
+        for x, channel, _ in reach:
+            spans.setdefault(channel, []).append(x)
+
         tracks = {}
-        for side, points, choices in (("bottom", bottom, self.bottom), ("top", top, self.top)):
-            if not points:
-                continue
-            xs = [x for x, _ in points] + ([feed] if feed is not None else [])
-            y_track = self.track(net, choices, min(xs), max(xs))
-            tracks[side] = y_track
+        for channel, xs in spans.items():
+            if channel not in self.channels:
+                raise RouteError(f"{net}: no channel {channel}")
+            tracks[channel] = y = self.track(net, self.channels[channel], min(xs), max(xs))
+            if max(xs) - min(xs) > 1e-6:
+                self.horizontal(net, y, min(xs), max(xs))
+
+        for channel, points in terminals.items():
             for x, y in points:
                 self.via("Metal1", "Metal2", x, y)
-                self.vertical(net, x, y, y_track)
-                self.via("Metal2", "Metal3", x, y_track)
-            if len(set(xs)) > 1:
-                self.horizontal(net, y_track, min(xs), max(xs))
-
-        if feed is not None:
-            ends = list(tracks.values()) + list(reach)
-            self.vertical(net, feed, min(ends), max(ends))
-            for y in tracks.values():
-                self.via("Metal2", "Metal3", feed, y)
+                self.vertical(net, x, y, tracks[channel])
+                self.via("Metal2", "Metal3", x, tracks[channel])
+        for x, first, second in feeds:
+            self.vertical(net, x, tracks[first], tracks[second])
+            for channel in (first, second):
+                self.via("Metal2", "Metal3", x, tracks[channel])
+        for x, channel, y in reach:
+            self.vertical(net, x, tracks[channel], y)
+            self.via("Metal2", "Metal3", x, tracks[channel])
         return tracks
