@@ -213,3 +213,36 @@ standard deviation of tpLH is 14 ps at cross_low and 10 ps at cross_low_cold, an
 that of the trip voltage is 5 mV at both. The worst sample (seed 19) still trips
 115 mV below 1.08 V at 125 C and 106 mV below it at -40 C, so by this margin the
 cold corner is the worse one by 9 mV.
+
+9. Extracted cell
+=================
+
+The same decks were run on the netlist that ``signoff extract`` writes from the
+drawn cell (build/extracted/ls_up_dcvs_x1.spice, Magic, wiring capacitance
+only), after ``make build extract``, with::
+
+    python3 benches/dcvs_sizing/run.py build/dcvs_extracted --netlist build/extracted/ls_up_dcvs_x1.spice --samples 0
+    python3 benches/dcvs_sizing/run.py build/dcvs_extracted_mc --netlist build/extracted/ls_up_dcvs_x1.spice --corner cross_low --corner cross_low_cold
+
+The layout places the NMOS and the PMOS in two rows, with MP3, MP4, MN1, MN2 and
+MO_N mirrored so that C, D, N1 and N2 stay within one routing channel. The
+wiring adds 3.4 fF to C, 4.1 fF to D, 4.8 fF to E, 4.6 fF to F and 3.0 fF to
+3.4 fF to N1 and N2. The results are listed below.
+
+============== ====== ====== ====== ========== ============= ==========
+corner         tpLH   tpHL   worst  E_VDDH     C bit         static max
+               (ps)   (ps)   (ps)   (fJ/cycle) low / high    (nA)
+============== ====== ====== ====== ========== ============= ==========
+typ            413    1457   1483   965        0.00 / 3.30   0.2
+slow           767    2365   2446   771        0.00 / 2.99   0.8
+fast           262    942    952    1204       0.00 / 3.60   0.7
+cross_low      780    1412   1440   1214       0.00 / 3.60   10.2
+cross_low_cold 540    1084   1098   1170       0.00 / 3.60   0.0
+cross_high     333    2016   2060   814        0.00 / 3.00   0.3
+============== ====== ====== ====== ========== ============= ==========
+
+The extracted cell switches at every corner, and at slow C comes within 12.8 mV
+of its rail within a 5 ns bit. All 30 mismatch samples pass at cross_low (worst
+803 ps and 1455 ps) and at cross_low_cold (worst 558 ps and 1120 ps). The
+wiring slows the falling edge of Y by 28% at typ and 29% at slow against the
+schematic, because it loads E and F on their plateau.
