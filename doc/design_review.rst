@@ -56,8 +56,8 @@ The plan was reviewed for ordinary operation, limits and mode changes, and budge
      - The contention ratio is 36% worse at sf, 1.08 V, 3.6 V than at the slow corner, so a DCVS sized at slow can fail there.
      - medium
      - The core is sized at cross_low with 30 mismatch samples, and cross_low joins make corners.
-     - schematic runs of doc/studies/dcvs_sizing.rst; make corners on the extracted cell
-     - schematic done; extracted open
+     - schematic and extracted runs of doc/studies/dcvs_sizing.rst, 30 samples each; make corners
+     - runs done; make corners open
    * - R8
      - Bank skew taken across IST and DCVS channels measures the cell gap, not skew.
      - low
@@ -92,7 +92,7 @@ The plan was reviewed for ordinary operation, limits and mode changes, and budge
 2. Cases of the second review
 -----------------------------
 
-A second reading of the plan raised five cases. Each was checked by the shortest run that could show it, or placed on the pending list where its part is not built. The rule that each unbuilt part must meet is stated here.
+A second reading of the plan raised five cases. Each was checked by the shortest run that could show it, or placed on the pending list where its part is not built. Four of them hold and are listed below with the rule that the design now follows.
 
 .. list-table::
    :header-rows: 1
@@ -102,17 +102,13 @@ A second reading of the plan raised five cases. Each was checked by the shortest
      - case
      - result and rule
      - status
-   * - S1
-     - The cascodes MN3 and MN4 carry only VDD on their gates. At sf, 1.08 V, 3.6 V the pull-down may be weaker at -40 C than at 125 C, and no corner of the plan covers that pairing.
-     - Corner cross_low_cold (sf, 1.08 V, 3.6 V, -40 C) is added to spec/corners.toml, and the core is sized to switch there in 30 mismatch samples (doc/studies/dcvs_sizing.rst).
-     - fixed at schematic level; extracted runs open in make corners
    * - S2
-     - A short input pulse can leave ls_up_ist_x1 with C between its Schmitt thresholds, held high by the wrong threshold while both pull-ups and the pull-down fight.
+     - A short input pulse can leave ls_up_ist_x1 with C between its Schmitt thresholds, held high by the wrong threshold while a pull-up and the pull-down fight.
      - Rule for ls_up_ist_x1: the floor of C and of D with their own pull-up fully on must lie 25 mV or more below Vth_L, and a sweep of short input pulses must end with a valid Y and no static current.
      - not built yet (unbuilt:bench:short_pulse)
    * - S3
-     - Thin Metal1 rails carry the bank's VSS current, so eight out channels falling together lift the far cell's ground.
-     - Metal4 straps over both rails are added to the template and tied to the rails every 4.8 um (doc/studies/rail_drop.rst). A bank run with every out channel switching together is still to come.
+     - Thin Metal1 rails carry the bank's VSS current, so eight out channels falling together lift the far cell's ground. A resistive model of the bank gave 0.84 V fed from one end and 0.38 V fed from both (doc/studies/rail_drop.rst).
+     - Metal4 and Metal5 straps, 2 um wide, lie over both rails in every pad-pitch cell and are tied to the rails every 4.8 um (spec/template.toml). A bank run of the extracted channels switching together is still to come.
      - template fixed; bank run not built yet (unbuilt:bench:simultaneous_switching)
    * - S4
      - With VDD off, a DCVS latch may rest in either state, while a supply-order bench started by .nodeset always reports the state it was given.
@@ -122,3 +118,5 @@ A second reading of the plan raised five cases. Each was checked by the shortest
      - ls_dn_x1 inverts (Y = !A), so a PRBS7 checker behind it sees the complement and counts every bit as an error.
      - Rule for core_if: each ls_dn_x1 output is inverted before its checker, and one loop from generator through both shifters to checker is simulated with the cells' Verilog.
      - not built yet (unbuilt:bench:link_loop)
+
+The first case held that the cascodes MN3 and MN4, with only VDD on their gates, fight the pull-up harder at -40 C than at 125 C at sf, 1.08 V and 3.6 V. The contention runs of doc/studies/dcvs_sizing.rst (section 7) do not bear this out at 1.08 V: C is pulled lower and both edges are faster at -40 C. The corner cross_low_cold (sf, 1.08 V, 3.6 V, -40 C) was added to spec/corners.toml all the same, the cell switches there in 30 of 30 mismatch samples on the schematic and on the extracted netlist, and its trip voltage lies 10 mV higher than at 125 C.

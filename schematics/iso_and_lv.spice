@@ -1,8 +1,7 @@
 * iso_and_lv
-*******************************************************************************
-* iso_and_lv.spice
-* Isolation AND, Y = A & EN: NAND2 then inverter, thin oxide, VDD domain
-*******************************************************************************
+* ---------------------------------------------------------------------------
+* iso_and_lv.spice    Isolation AND, Y = A & EN: NAND2 then inverter, thin oxide, VDD domain
+* ---------------------------------------------------------------------------
 
 .subckt iso_and_lv A EN Y VDD VSS
 XMN1  Y_N  A    N1   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

@@ -1,8 +1,7 @@
 * ls_up_dcvs_x1 schematic
-*******************************************************************************
-* ls_up_dcvs_x1.spice
-* Clamped DCVS up-shifter, VDD to VDDH
-*******************************************************************************
+* ---------------------------------------------------------------------------
+* ls_up_dcvs_x1.spice    Clamped DCVS up-shifter, VDD to VDDH
+* ---------------------------------------------------------------------------
 
 .subckt ls_up_dcvs_x1 A Y VDD VDDH VSS
 XMI_N A_N A    VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 m=1

@@ -1,23 +1,22 @@
 ls_up_dcvs_x1 contention of the pull-down against MP1 and MP3
-*******************************************************************************
-* contention.cir
-* Pull-down against the held pull-up, VDD swept
-*******************************************************************************
+* ---------------------------------------------------------------------------
+* contention.cir    Pull-down against the held pull-up, VDD swept
+* ---------------------------------------------------------------------------
 
 .include corner.inc
 
-*******************************************************************************
+* ---------------------------------------------------------------------------
 * Reference cell at rest with A low, gives the DC level of F
-*******************************************************************************
+* ---------------------------------------------------------------------------
 
 VVDDR vddr 0 {vdd}
 VVDDH vddh 0 {vddh}
 XREF  0 yr vddr vddh 0 ls_up_dcvs_x1
 .nodeset v(xref.c)={vddh} v(xref.e)={vddh} v(xref.d)=0 v(xref.f)=0.9
 
-*******************************************************************************
+* ---------------------------------------------------------------------------
 * A driven high against the latch, F held at its rest level or at VSS
-*******************************************************************************
+* ---------------------------------------------------------------------------
 
 VVDD  vdd  0 {vdd}
 XREST vdd yrest vdd vddh 0 ls_up_dcvs_x1

@@ -1,14 +1,13 @@
 ls_up_dcvs_x1 quiescent currents and DC levels in both input states
-*******************************************************************************
-* op.cir
-* Supply currents and node levels at DC
-*******************************************************************************
+* ---------------------------------------------------------------------------
+* op.cir    Supply currents and node levels at DC
+* ---------------------------------------------------------------------------
 
 .include corner.inc
 
-*******************************************************************************
+* ---------------------------------------------------------------------------
 * One cell per input state, each on its own supplies
-*******************************************************************************
+* ---------------------------------------------------------------------------
 
 VVDD0  vdd0  0 {vdd}
 VVDDH0 vddh0 0 {vddh}

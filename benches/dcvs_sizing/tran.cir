@@ -1,14 +1,13 @@
 ls_up_dcvs_x1 transient, delay, energy, bit levels and lv stress
-*******************************************************************************
-* tran.cir
-* Edge delays, VDDH energy and levels within one bit
-*******************************************************************************
+* ---------------------------------------------------------------------------
+* tran.cir    Edge delays, VDDH energy and levels within one bit
+* ---------------------------------------------------------------------------
 
 .include corner.inc
 
-*******************************************************************************
+* ---------------------------------------------------------------------------
 * Supplies and stimulus
-*******************************************************************************
+* ---------------------------------------------------------------------------
 
 * 5 ns bits after a 10 ns lead-in: 1010 at 100 MHz, four ones, four zeros, 1010
 * Edges ramp 0 to 100% in 83.3 ps, which is 50 ps from 20% to 80%.
@@ -30,9 +29,9 @@ CL   y  vss 10f
 .nodeset v(xdut.c)={vddh} v(xdut.e)={vddh} v(xdut.d)=0 v(xdut.f)=1 v(y)=0
 .tran 1p 90n 0 5p
 
-*******************************************************************************
+* ---------------------------------------------------------------------------
 * Delays, 100 MHz cycle from 20 ns
-*******************************************************************************
+* ---------------------------------------------------------------------------
 
 .meas tran tp_rise  trig v(a) val={vdd/2} rise=2 targ v(y) val={vddh/2} rise=2
 .meas tran tp_fall  trig v(a) val={vdd/2} fall=2 targ v(y) val={vddh/2} fall=2
@@ -41,9 +40,9 @@ CL   y  vss 10f
 .meas tran e_vddh   param='-q_vddh*vddh'
 .meas tran e_vdd    param='-q_vdd*vdd'
 
-*******************************************************************************
+* ---------------------------------------------------------------------------
 * Delays of every edge
-*******************************************************************************
+* ---------------------------------------------------------------------------
 
 .meas tran tp_r1 trig v(a) val={vdd/2} rise=1 targ v(y) val={vddh/2} rise=1
 .meas tran tp_f1 trig v(a) val={vdd/2} fall=1 targ v(y) val={vddh/2} fall=1
@@ -54,9 +53,9 @@ CL   y  vss 10f
 .meas tran tp_r5 trig v(a) val={vdd/2} rise=5 targ v(y) val={vddh/2} rise=5
 .meas tran tp_f5 trig v(a) val={vdd/2} fall=5 targ v(y) val={vddh/2} fall=5
 
-*******************************************************************************
+* ---------------------------------------------------------------------------
 * Levels at the end of each bit after an edge
-*******************************************************************************
+* ---------------------------------------------------------------------------
 
 .meas tran c_r1 find v(xdut.c) at=14.99n
 .meas tran d_r1 find v(xdut.d) at=14.99n
@@ -109,9 +108,9 @@ CL   y  vss 10f
 .meas tran f_f5 find v(xdut.f) at=89.99n
 .meas tran y_f5 find v(y)      at=89.99n
 
-*******************************************************************************
+* ---------------------------------------------------------------------------
 * Thin-oxide stress
-*******************************************************************************
+* ---------------------------------------------------------------------------
 
 .meas tran n1_max max v(xdut.n1)
 .meas tran n2_max max v(xdut.n2)
