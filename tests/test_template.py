@@ -46,17 +46,14 @@ def test_garbled_template_fails(tmp_path):
         template.load(bad, lef=CASES / "pad_good.lef")
 
 
-def test_height_must_be_whole_rows(tmp_path):
-    text = template.TEMPLATE.read_text().replace("height     = 15.12", "height     = 15.00")
+@pytest.mark.parametrize("old, new, words", [
+    ("height     = 15.12", "height     = 15.00", "not 4 rows"),
+    ("rail_width    = 0.44\n", "", "rail_width"),
+])
+def test_edited_template_fails(tmp_path, old, new, words):
+    text = template.TEMPLATE.read_text()
+    assert old in text
     bad = tmp_path / "template.toml"
-    bad.write_text(text)
-    with pytest.raises(template.TemplateError, match="not 4 rows"):
-        template.load(bad, lef=CASES / "pad_good.lef")
-
-
-def test_missing_key_fails(tmp_path):
-    text = template.TEMPLATE.read_text().replace("rail_width    = 0.44\n", "")
-    bad = tmp_path / "template.toml"
-    bad.write_text(text)
-    with pytest.raises(template.TemplateError, match="rail_width"):
+    bad.write_text(text.replace(old, new))
+    with pytest.raises(template.TemplateError, match=words):
         template.load(bad, lef=CASES / "pad_good.lef")

@@ -6,7 +6,6 @@
 import argparse
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -16,6 +15,10 @@ from pathlib import Path
 BENCH = Path(__file__).resolve().parent
 REPO = BENCH.parent.parent
 SCHEMATIC = REPO / "schematics" / "ls_up_dcvs_x1.spice"
+sys.path.insert(0, str(REPO))
+
+from delis import kit  # noqa: E402
+from delis.analysis.measure import figures  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Corners
@@ -35,18 +38,14 @@ DECKS = ("tran", "op", "contention")
 RAIL_MV = 25.0
 EDGES = ("r1", "f1", "r2", "f2", "r3", "f3", "r4", "f4", "r5", "f5")
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RESULT = re.compile(rf"^\s*([\w().]+)\s*=\s*({NUMBER})", re.MULTILINE)
 
 
 def kit_models():
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("run.py: PDK_ROOT is not set")
-    root = Path(os.environ["PDK_ROOT"])
-    models = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not (models / "cornerMOSlv.lib").is_file():
-        sys.exit(f"run.py: no IHP SG13G2 models under {root}")
-    return root, models
+    try:
+        models = kit.kit_file("libs.tech/ngspice/models/cornerMOSlv.lib").parent
+    except kit.KitError as error:
+        sys.exit(f"run.py: {error}")
+    return kit.pdk_root(), models
 
 
 # -----------------------------------------------------------------------------
@@ -90,7 +89,7 @@ def simulate(job):
         subprocess.run(["ngspice", "-b", f"{deck}.cir"], cwd=folder, env=env,
                        stdout=log, stderr=subprocess.STDOUT, check=False)
     text = (folder / "run.log").read_text(errors="replace")
-    values = {key.lower(): float(value) for key, value in RESULT.findall(text)}
+    values = figures(text)
     return values
 
 

@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -15,7 +14,8 @@ BENCH = Path(__file__).resolve().parent
 REPO = BENCH.parent.parent
 sys.path.insert(0, str(REPO))
 
-from delis import template  # noqa: E402
+from delis import kit, template  # noqa: E402
+from delis.analysis.measure import figures  # noqa: E402
 
 TECH_LEF = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
 
@@ -45,8 +45,6 @@ OPEN = 1e9
 TYPICAL = {"Metal1": 0.110, "Metal4": 0.088, "Metal5": 0.088,
            "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RESULT = re.compile(rf"^\s*(peak_s\d+)\s*=\s*({NUMBER})", re.MULTILINE)
 
 
 # -----------------------------------------------------------------------------
@@ -54,13 +52,10 @@ RESULT = re.compile(rf"^\s*(peak_s\d+)\s*=\s*({NUMBER})", re.MULTILINE)
 # -----------------------------------------------------------------------------
 
 def tech_lef():
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("run.py: PDK_ROOT is not set")
-    root = Path(os.environ["PDK_ROOT"])
-    lef = root / "ihp-sg13g2" / TECH_LEF
-    if not lef.is_file():
-        sys.exit(f"run.py: no tech LEF at {lef}")
-    return lef
+    try:
+        return kit.kit_file(TECH_LEF)
+    except kit.KitError as error:
+        sys.exit(f"run.py: {error}")
 
 
 def lef_resistances(lef):
@@ -172,8 +167,8 @@ def simulate(folder, text):
     with open(folder / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "rail_drop.cir"], cwd=folder, env=env,
                        stdout=log, stderr=subprocess.STDOUT, check=False)
-    peaks = {int(key[6:]): float(value)
-             for key, value in RESULT.findall((folder / "run.log").read_text(errors="replace"))}
+    values = figures((folder / "run.log").read_text(errors="replace"))
+    peaks = {int(key[6:]): value for key, value in values.items() if key.startswith("peak_s")}
     if len(peaks) != len(BANK):
         sys.exit(f"run.py: {folder / 'run.log'} holds {len(peaks)} of {len(BANK)} peaks")
     return peaks

@@ -57,12 +57,12 @@ The folders follow the flow from drawing to sign-off.
 
 | folder | holds |
 |---|---|
-| delis/ | the package: cli.py, template.py, kit.py, layout/, cells/, views/ |
+| delis/ | the package: cli.py, template.py, kit.py, layout/, cells/, views/, analysis/ |
 | schematics/ | SPICE schematics, one per cell, never derived from the layout |
 | spec/ | template.toml, corners.toml |
-| benches/ | ngspice decks and study runners |
+| benches/ | ngspice decks and study runners (dcvs_sizing, rail_drop) |
 | rules/ | template.drc (KLayout) |
 | signoff/ | delis.toml, delis.limits.toml (locked copy), pending |
 | lef/, verilog/ | committed views |
-| doc/ | design_review.rst, studies/ |
+| doc/ | design_review.rst, studies/ (dcvs_sizing, rail_drop) |
 | tests/ | unit tests, tests/cases (made here), tests/fixtures (taken from elsewhere) |
