@@ -51,8 +51,10 @@ check-template:
 test:
 	$(PYTHON) -m pytest -q
 
+# OPEN passes here only because every open item stands in signoff/pending
 signoff:
-	signoff run $(CONFIG) | tee $(OUT)/signoff.txt; status=$${PIPESTATUS[0]}; \
+	@mkdir -p $(OUT)
+	@signoff run $(CONFIG) | tee $(OUT)/signoff.txt; status=$${PIPESTATUS[0]}; \
 	tail -n 1 $(OUT)/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; exit 1
 
 pending:

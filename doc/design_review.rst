@@ -4,7 +4,7 @@ Design review
 1. Findings of the plan review
 ------------------------------
 
-The plan was reviewed for ordinary operation, limits and mode changes, and budgets before any cell was drawn. The table gives each finding with its severity, the fix taken into the design and the test or run that covers it. A status of open means that the part which carries the fix is not built yet and stands in signoff/pending.
+The findings below come from the design review of the plan, which looked for failures in ordinary operation, in limits and mode changes, and in budgets before any cell was drawn. The table gives each finding with its severity, the fix taken into the design and the test or run that covers it. A status of open means that the part which carries the fix is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

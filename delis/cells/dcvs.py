@@ -79,22 +79,19 @@ def ls_up_dcvs(drive: int = 1):
             cursor = placed[name].right + GAP
         return cursor
 
-    def width(order):
-        return row_width(order, sizes)
-
     # NMOS: ^ marks a flipped device (gate and source above, drain below)
     left_n = ["MN1", "|N1", "MN3", "MO_N^"]
     right_n = ["MN4", "MN2^", "|A", "MI_N"]
     left_p = ["MO_P"]
     right_p = ["MP3^", "MP1", "|F", "|E", "MP2", "MP4^"]
 
-    n_start = x_y - FEED / 2 - width(left_n)
+    n_start = x_y - FEED / 2 - row_width(left_n, sizes)
     row(left_n, NMOS_Y, n_start)
     feeds["Y"] = x_y
     n_end = row(right_n, NMOS_Y, x_y + FEED / 2)
 
     tap = 1.5
-    p_start = x_y - FEED / 2 - width(left_p)
+    p_start = x_y - FEED / 2 - row_width(left_p, sizes)
     vddh_taps = [frame.ntap(component, p_start - tap, PMOS_Y, tap)]
     row(left_p, PMOS_Y, p_start)
     p_end = row(right_p, PMOS_Y, x_y + FEED / 2 + STAGGER)
@@ -184,10 +181,5 @@ def row_width(order, sizes) -> float:
             total += FEED
         else:
             size = sizes[item.rstrip("^")]
-            total += devices.LEFT_REACH + _activ_width(size) + devices.RIGHT_REACH + GAP
+            total += devices.LEFT_REACH + devices.activ_width(size) + devices.RIGHT_REACH + GAP
     return total
-
-
-def _activ_width(size: Size) -> float:
-    device = kit.pcell(devices.KINDS[size.model][0], w=size.w, l=size.l, ng=size.ng)
-    return max(box.right for box in devices._boxes(device, "Activ"))

@@ -134,7 +134,7 @@ def place(component, name: str, size: Size, x: float, y: float, flip: bool = Fal
     if len(strips) != size.ng + 1:
         raise kit.KitError(f"{name}: PCell {kind} gave {len(strips)} source/drain strips for ng={size.ng}")
     gates = sorted({(box.left, box.right) for box in _boxes(device, "GatPoly")})
-    width = max(box.right for box in _boxes(device, "Activ"))
+    width = activ_width(size)
     placed = Placed(name, size, x, y, strips, width, flip)
 
     def rect(layer, x0, y0, x1, y1):
@@ -162,6 +162,11 @@ def place(component, name: str, size: Size, x: float, y: float, flip: bool = Fal
             else:
                 rect("Metal1", s0, finger, s1, y1)
     return placed
+
+
+def activ_width(size: Size) -> float:
+    device = kit.pcell(KINDS[size.model][0], w=size.w, l=size.l, ng=size.ng)
+    return max(box.right for box in _boxes(device, "Activ"))
 
 
 def _boxes(device, layer: str):
