@@ -81,3 +81,12 @@ def test_unknown_channel_is_refused():
     router = route.Router(component("nochannel"), {"low": [1.0]})
     with pytest.raises(route.RouteError, match="no channel mid"):
         router.connect("N", {"mid": [(0.0, 2.0)]})
+
+
+def test_lone_channel_point_gets_no_metal3():
+    from delis.layout import draw
+
+    router = route.Router(component("lone"), {"low": [1.0], "high": [5.0]})
+    router.connect("N", {"low": [(0.0, 2.0)], "high": [(0.0, 4.0)]}, feeds=[(0.0, "low", "high")])
+    assert draw.region(router.component, "Metal3").is_empty()
+    assert not draw.region(router.component, "Metal2").is_empty()

@@ -18,7 +18,7 @@ SCHEMATIC = REPO / "schematics" / "ls_up_dcvs_x1.spice"
 sys.path.insert(0, str(REPO))
 
 from delis import kit  # noqa: E402
-from delis.analysis.measure import figures  # noqa: E402
+from delis.analysis.measure import figures, largest  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Corners
@@ -104,7 +104,7 @@ def judge(corner, tran, op):
               ("rise", "fall", "r1", "f1", "r3", "f3", "r4", "f4", "r5", "f5")]
     figures["tp_rise_ps"] = tran.get("tp_rise", float("nan")) * 1e12
     figures["tp_fall_ps"] = tran.get("tp_fall", float("nan")) * 1e12
-    figures["tp_worst_ps"] = max((d or float("inf")) for d in delays) * 1e12
+    figures["tp_worst_ps"] = largest(delays) * 1e12
     figures["e_vddh_fj"] = tran.get("e_vddh", float("nan")) * 1e15
     figures["e_vdd_fj"] = tran.get("e_vdd", float("nan")) * 1e15
 
@@ -129,15 +129,16 @@ def judge(corner, tran, op):
         falls = [tran[f"{node}_{e}"] for e in EDGES if e[0] == "f" and f"{node}_{e}" in tran]
         figures[f"{node}_bit_a1"] = (min(rises), max(rises)) if rises else None
         figures[f"{node}_bit_a0"] = (min(falls), max(falls)) if falls else None
-    figures["n_max_v"] = max(tran.get("n1_max", float("nan")), tran.get("n2_max", float("nan")))
+    figures["n_max_v"] = largest([tran.get("n1_max"), tran.get("n2_max")])
+    figures["switched"] = figures["switched"] and figures["n_max_v"] == figures["n_max_v"]
 
     if op:
         figures["i_vdd_low_na"] = -op.get("i(vvdd0)", float("nan")) * 1e9
         figures["i_vddh_low_na"] = -op.get("i(vvddh0)", float("nan")) * 1e9
         figures["i_vdd_high_na"] = -op.get("i(vvdd1)", float("nan")) * 1e9
         figures["i_vddh_high_na"] = -op.get("i(vvddh1)", float("nan")) * 1e9
-        figures["i_worst_na"] = max(figures[k] for k in
-                                    ("i_vdd_low_na", "i_vddh_low_na", "i_vdd_high_na", "i_vddh_high_na"))
+        figures["i_worst_na"] = largest(figures[k] for k in
+                                        ("i_vdd_low_na", "i_vddh_low_na", "i_vdd_high_na", "i_vddh_high_na"))
         for node in ("c", "d", "e", "f"):
             figures[f"{node}_dc_low"] = op.get(f"v(xlow.{node})")
             figures[f"{node}_dc_high"] = op.get(f"v(xhigh.{node})")
@@ -145,7 +146,7 @@ def judge(corner, tran, op):
         figures["y_dc_high"] = op.get("v(y1)")
         dc_ok = (figures["y_dc_low"] is not None and figures["y_dc_low"] < 0.1 * vddh
                  and figures["y_dc_high"] is not None and figures["y_dc_high"] > 0.9 * vddh)
-        figures["switched"] = figures["switched"] and dc_ok
+        figures["switched"] = figures["switched"] and dc_ok and figures["i_worst_na"] == figures["i_worst_na"]
     return figures
 
 
@@ -192,13 +193,15 @@ def mismatch_table(samples):
         if not runs:
             continue
         passed = sum(1 for fig in runs.values() if fig["switched"])
-        worst = max(runs, key=lambda s: max(runs[s]["tp_rise_ps"], runs[s]["tp_fall_ps"]))
+        column = lambda key: largest(f.get(key) for f in runs.values())
+        slowest = column("tp_worst_ps")
+        worst = next((s for s, f in runs.items() if f["tp_worst_ps"] == slowest), "-")
         print(f"{corner:<15} {passed:>3}/{len(runs):<2} "
-              f"{fmt(max(f['tp_rise_ps'] for f in runs.values())):>9} "
-              f"{fmt(max(f['tp_fall_ps'] for f in runs.values())):>9} "
-              f"{fmt(max(f['rail_gap_mv'] for f in runs.values()), 1):>8} "
-              f"{fmt(max(f.get('i_worst_na', 0) for f in runs.values()), 1):>6} "
-              f"{fmt(max(f.get('vdd_trip', 0) for f in runs.values()), 3):>9} "
+              f"{fmt(column('tp_rise_ps')):>9} "
+              f"{fmt(column('tp_fall_ps')):>9} "
+              f"{fmt(column('rail_gap_mv'), 1):>8} "
+              f"{fmt(column('i_worst_na'), 1):>6} "
+              f"{fmt(column('vdd_trip'), 3):>9} "
               f"{worst:>10}")
 
 

@@ -22,3 +22,14 @@ def figures(text: str) -> dict[str, float]:
             raise ValueError(f"{key} printed twice, as {values[key]:g} and {value:g}")
         values[key] = value
     return values
+
+
+def largest(values) -> float:
+    """Greatest of values, or nan when any one is missing or nan.
+
+    max() alone is no good here: a nan wins or loses by its place in the list.
+    """
+    values = list(values)
+    if not values or any(v is None or v != v for v in values):
+        return float("nan")
+    return max(values)

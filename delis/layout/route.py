@@ -102,24 +102,33 @@ class Router:
         for x, channel, _ in reach:
             spans.setdefault(channel, []).append(x)
 
-        tracks = {}
+        # a channel reached at one x only needs no track: its Metal2 runs on
+        # through that height, and a lone Metal3 landing would break M3.d
+        tracks, lone = {}, set()
         for channel, xs in spans.items():
             if channel not in self.channels:
                 raise RouteError(f"{net}: no channel {channel}")
+            if max(xs) - min(xs) < 1e-6:
+                lone.add(channel)
+                tracks[channel] = self.channels[channel][0]
+                continue
             tracks[channel] = y = self.track(net, self.channels[channel], min(xs), max(xs))
-            if max(xs) - min(xs) > 1e-6:
-                self.horizontal(net, y, min(xs), max(xs))
+            self.horizontal(net, y, min(xs), max(xs))
+
+        def land(x, channel):
+            if channel not in lone:
+                self.via("Metal2", "Metal3", x, tracks[channel])
 
         for channel, points in terminals.items():
             for x, y in points:
                 self.via("Metal1", "Metal2", x, y)
                 self.vertical(net, x, y, tracks[channel])
-                self.via("Metal2", "Metal3", x, tracks[channel])
+                land(x, channel)
         for x, first, second in feeds:
             self.vertical(net, x, tracks[first], tracks[second])
-            for channel in (first, second):
-                self.via("Metal2", "Metal3", x, tracks[channel])
+            land(x, first)
+            land(x, second)
         for x, channel, y in reach:
             self.vertical(net, x, tracks[channel], y)
-            self.via("Metal2", "Metal3", x, tracks[channel])
+            land(x, channel)
         return tracks

@@ -1,0 +1,127 @@
+# ---------------------------------------------------------------------------
+# test_benches.py    Figure handling of the study runners
+# ---------------------------------------------------------------------------
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from delis.analysis.measure import largest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def runner(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_run", ROOT / "benches" / name / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ---------------------------------------------------------------------------
+# Greatest of a set
+# ---------------------------------------------------------------------------
+
+def test_largest_in_either_order():
+    assert largest([1.0, 3.0]) == 3.0
+    assert largest([3.0, 1.0]) == 3.0
+
+
+@pytest.mark.parametrize("values", [[float("nan"), 2.0], [2.0, float("nan")], [None, 2.0], [2.0, None], []])
+def test_largest_of_an_incomplete_set_is_nan(values):
+    assert math.isnan(largest(values))
+
+
+# ---------------------------------------------------------------------------
+# Rail drop
+# ---------------------------------------------------------------------------
+
+def test_rail_worst_slot_in_either_order():
+    rail = runner("rail_drop")
+    peaks = {n: 0.0 for n in range(len(rail.BANK))}
+    peaks[3], peaks[7] = 0.010, 0.011
+    assert rail.worst(peaks) == 7
+    peaks[3], peaks[7] = 0.011, 0.010
+    assert rail.worst(peaks) == 3
+
+
+def test_rail_ladder_sum_by_hand():
+    rail = runner("rail_drop")
+    # eight sinks 1 to 8 slot lengths from the west feed share 1 + 2 + ... + 8
+    rise, squares = rail.ladder_sum(24.55, 0, 0.956e-3)
+    assert squares == 36
+    assert rise == pytest.approx(0.956e-3 * 24.55 * 36)
+
+
+def test_rail_lef_without_a_layer_fails(tmp_path):
+    rail = runner("rail_drop")
+    lef = tmp_path / "tech.lef"
+    text = "".join(f"LAYER {name}\n  RESISTANCE RPERSQ 0.1 ;\nEND {name}\n"
+                   for name in ("Metal1", "Metal4", "Metal5", "Via1", "Via2", "Via3"))
+    lef.write_text(text)
+    with pytest.raises(SystemExit, match="no RESISTANCE for Via4"):
+        rail.lef_resistances(lef)
+    lef.write_text(text.replace("0.1 ;", "O.1 ;", 1) + "LAYER Via4\n  RESISTANCE 20 ;\nEND Via4\n")
+    with pytest.raises(ValueError):
+        rail.lef_resistances(lef)
+
+
+# ---------------------------------------------------------------------------
+# DCVS sizing
+# ---------------------------------------------------------------------------
+
+def clean_run(vddh=3.3):
+    tran = {f"tp_{edge}": 4e-10 for edge in ("rise", "fall", "r1", "f1", "r3", "f3", "r4", "f4", "r5", "f5")}
+    tran.update(e_vddh=7e-13, e_vdd=1e-14, n1_max=0.9, n2_max=0.95)
+    for edge in ("r1", "f1", "r2", "f2", "r3", "f3", "r4", "f4", "r5", "f5"):
+        high = edge[0] == "r"
+        tran[f"c_{edge}"] = 0.0 if high else vddh
+        tran[f"d_{edge}"] = vddh if high else 0.0
+        tran[f"y_{edge}"] = vddh if high else 0.0
+    op = {"i(vvdd0)": -1e-10, "i(vvddh0)": -2e-10, "i(vvdd1)": -3e-10, "i(vvddh1)": -4e-10,
+          "v(y0)": 0.0, "v(y1)": vddh}
+    return tran, op
+
+
+def test_dcvs_clean_run_switches():
+    dcvs = runner("dcvs_sizing")
+    tran, op = clean_run()
+    figures = dcvs.judge("typ", tran, op)
+    assert figures["switched"]
+    assert figures["i_worst_na"] == pytest.approx(0.4)
+    assert figures["tp_worst_ps"] == pytest.approx(400)
+
+
+def test_dcvs_worst_current_in_either_order():
+    dcvs = runner("dcvs_sizing")
+    tran, op = clean_run()
+    op["i(vvdd0)"], op["i(vvddh1)"] = -4e-10, -1e-10
+    assert dcvs.judge("typ", tran, op)["i_worst_na"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("drop", ["i(vvddh0)", "i(vvdd1)"])
+def test_dcvs_missing_current_is_no_pass(drop):
+    dcvs = runner("dcvs_sizing")
+    tran, op = clean_run()
+    del op[drop]
+    figures = dcvs.judge("typ", tran, op)
+    assert not figures["switched"]
+    assert math.isnan(figures["i_worst_na"])
+
+
+@pytest.mark.parametrize("drop", ["tp_f3", "n2_max", "c_r2"])
+def test_dcvs_missing_measure_is_no_pass(drop):
+    dcvs = runner("dcvs_sizing")
+    tran, op = clean_run()
+    del tran[drop]
+    assert not dcvs.judge("typ", tran, op)["switched"]
+
+
+def test_dcvs_rail_gap_just_past_the_limit():
+    dcvs = runner("dcvs_sizing")
+    for gap_mv, switched in ((24.9, True), (25.1, False)):
+        tran, op = clean_run()
+        tran["c_f2"] = 3.3 - gap_mv * 1e-3
+        assert dcvs.judge("typ", tran, op)["switched"] is switched
