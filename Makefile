@@ -4,8 +4,10 @@
 
 SHELL   := /bin/bash
 VENV    ?= .venv
+STAMP   := $(VENV)/.installed
 PYTHON  ?= $(VENV)/bin/python
 DELIS   ?= $(VENV)/bin/delis
+TOOLS   ?= build/tools
 KLAYOUT ?= klayout
 CELLS   ?= ls_up_dcvs_x1 iso_and_lv
 OUT     ?= build
@@ -17,15 +19,37 @@ define step
 	echo "== $(1): $$(echo "scale=1; ($$(date +%s) - $$start) / 60" | bc) min"; exit $$status
 endef
 
-.PHONY: all build views extract check-template test signoff ci corners pending
+.PHONY: all venv build views extract check-template test signoff ci corners pending studies \
+	dcvs-sizing rail-drop
 
 all: build
+
+# ---------------------------------------------------------------------------
+# Python venv
+# ---------------------------------------------------------------------------
+
+# pyenv's shims need HOME, so its own 3.12 is also tried by folder
+PYENV_312 = $(wildcard $(dir $(realpath $(shell command -v pyenv)))../versions/3.12*/bin/python3.12)
+PYTHON_312 ?= $(firstword $(foreach candidate,$(shell command -v python3.12) $(PYENV_312),\
+	$(shell $(candidate) -c 'import sys; assert sys.version_info[:2] == (3, 12)' 2> /dev/null && echo $(candidate))))
+
+venv: $(STAMP)
+
+# without compiled bytecode 'import ihp' takes about 44 s
+$(STAMP): pyproject.toml
+	@[ -n "$(PYTHON_312)" ] || { echo "make: no Python 3.12 found" >&2; exit 1; }
+	$(PYTHON_312) -m venv $(TOOLS)
+	$(TOOLS)/bin/pip install -q uv
+	$(TOOLS)/bin/uv venv -q --allow-existing --python $(PYTHON_312) $(VENV)
+	VIRTUAL_ENV=$(VENV) $(TOOLS)/bin/uv pip install -q --compile-bytecode -e ".[test]"
+	VIRTUAL_ENV=$(VENV) $(TOOLS)/bin/uv pip install -q --compile-bytecode --no-deps ihp-gdsfactory==2.0.1
+	touch $@
 
 # ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
 
-build:
+build: $(STAMP)
 	$(DELIS) build $(CELLS) --out $(OUT)
 
 views: build
@@ -48,7 +72,7 @@ check-template:
 	  if [ $$status -ne 0 ]; then cat $(OUT)/template/$$cell.txt; exit 1; fi; \
 	done
 
-test:
+test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
 # OPEN passes here only because every open item stands in signoff/pending
@@ -56,6 +80,18 @@ signoff:
 	@mkdir -p $(OUT)
 	@signoff run $(CONFIG) | tee $(OUT)/signoff.txt; status=$${PIPESTATUS[0]}; \
 	tail -n 1 $(OUT)/signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' && exit $$status; exit 1
+
+# ---------------------------------------------------------------------------
+# Studies
+# ---------------------------------------------------------------------------
+
+studies: dcvs-sizing rail-drop
+
+dcvs-sizing: $(STAMP)
+	$(PYTHON) benches/dcvs_sizing/run.py $(OUT)/dcvs_sizing
+
+rail-drop: $(STAMP)
+	$(PYTHON) benches/rail_drop/run.py $(OUT)/rail_drop
 
 pending:
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
@@ -65,6 +101,7 @@ pending:
 # ---------------------------------------------------------------------------
 
 ci:
+	$(call step,venv,$(MAKE) --no-print-directory venv)
 	$(call step,unit tests,$(MAKE) --no-print-directory test)
 	$(call step,build,$(MAKE) --no-print-directory build)
 	$(call step,extract,$(MAKE) --no-print-directory extract)

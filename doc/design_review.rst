@@ -21,31 +21,31 @@ The findings below come from the design review of the plan, which looked for fai
      - high
      - The buffer fed from one side drives the pull-up of the other side, which keeps the sense of the cross-coupling.
      - logic and arcs of ls_up_ist_x1, a test that E and F reach both levels
-     - open (step 5)
+     - open (step 4)
    * - R2
      - With MP1 fully on, E cannot fall below a floor set by MP3 against MP1, above the threshold of any inverter on VDDH, so an IST fed from E never flips while VDDH draws 0.22 mA.
      - high
      - The IST takes its input from C and D. Its falling threshold must lie above their floor, both shifters share one core size, and the quiescent row catches a static path.
      - spec rows ist_input_range and quiescent
-     - open (steps 2 and 5)
+     - open (steps 2 and 4)
    * - R3
      - E and F fall slowly (body effect of MP3 and MP4) and stay well above Vthp within a bit, so an IST sized for a full swing never re-arms.
      - high
      - The IST is fed from C and D, and its thresholds must lie inside their swing within one bit at every corner, measured on the extracted ls_up_ist_x1.
      - spec row ist_input_range, jitter bench
-     - open (steps 5 and 8)
+     - open (steps 4 and 9)
    * - R4
      - Every hv n-well tied to VDDH starves the hv PMOS of ls_dn_x1's VDD inverter (16.6 nA instead of 32.6 uA) and feeds the dead I/O rail when VDDH is off.
      - high
      - Every n-well ties to the supply of its PMOS sources, and VDD wells are kept apart from VDDH wells. ls_up_dcvs_x1 already has a VDD well (MI_P) and a VDDH well.
      - rules/template.drc on every cell, logic and arcs of ls_dn_x1, supply-order bench
-     - well rule in force; ls_dn_x1 open (step 6)
+     - well rule in force; ls_dn_x1 open (step 7)
    * - R5
      - A planted fault that shrinks MN9 and MP9 moves Vth_L and Vth_H inward and widens the margin, so it can never fail ist_order.
      - high
      - The fault shrinks MP6 and MN6, which set the Schmitt window.
      - [[fault]] ist_order
-     - open (step 4)
+     - open (step 3)
    * - R6
      - The CI budget was estimated for 8 cores, while CI has 2.
      - high
@@ -63,13 +63,13 @@ The findings below come from the design review of the plan, which looked for fai
      - low
      - Skew is taken among channels of one cell, and the IST to DCVS gap is printed apart.
      - bank_skew row
-     - open (step 8)
+     - open (step 9)
    * - R9
      - The full sg13g2_IOPadAnalog netlist as a channel load makes ngspice crawl (900 s for 0.31 ns).
      - high
      - A lumped pad model fitted once to the full netlist and repeated by make corners.
      - the fit script's test, make corners
-     - open (step 7)
+     - open (step 8)
    * - R10
      - Slow targets assumed that both edges scale alike from typ to slow.
      - medium
@@ -81,7 +81,7 @@ The findings below come from the design review of the plan, which looked for fai
      - high
      - The IST takes its input from C and D, which rest at the rails.
      - spec rows quiescent and ist_input_range on ls_up_ist_x1
-     - open (step 5)
+     - open (step 4)
    * - R12
      - The kit's DRC deck joins every source to its drain, so NW.b1, NBL.c and NBL.d never fire between wells on different supplies. A 1.44 um VDD to VDDH well gap passed.
      - high
@@ -120,3 +120,91 @@ A second reading of the plan raised five cases. Each was checked by the shortest
      - not built yet (unbuilt:bench:link_loop)
 
 The first case held that the cascodes MN3 and MN4, with only VDD on their gates, fight the pull-up harder at -40 C than at 125 C at sf, 1.08 V and 3.6 V. The contention runs of doc/studies/dcvs_sizing.rst (section 7) do not bear this out at 1.08 V: C is pulled lower and both edges are faster at -40 C. The corner cross_low_cold (sf, 1.08 V, 3.6 V, -40 C) was added to spec/corners.toml all the same, the cell switches there in 30 of 30 mismatch samples on the schematic and on the extracted netlist, and its trip voltage lies 10 mV higher than at 125 C.
+
+3. Findings at the review of the first cells
+--------------------------------------------
+
+The first two cells were rebuilt from a clean clone, signed off and used as a new user would use them. The table gives the three findings and how each is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 18 7
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - On a fresh clone, ``make build`` stopped because the venv was made only by .ci/run.
+     - high
+     - The venv is a make target (``make venv``, marked by .venv/.installed) on which build, test, ci and the study targets depend. .ci/run installs only system packages and calls ``make ci``.
+     - CI on a clean clone, where ``make ci`` makes the venv
+     - fixed
+   * - F2
+     - ``cells.ls_up_dcvs(drive=1).ports`` was empty, so a gdsfactory user could not route to a cell.
+     - medium
+     - Every labelled pin shape becomes an electrical port on its metal, centred on the shape's side towards the nearest cell edge and facing out of it. A pin with several shapes gives NAME_1, NAME_2 and so on.
+     - tests/test_ports.py, on every cell against its LEF
+     - fixed
+   * - F3
+     - The x1 output stage of ls_up_dcvs_x1 (one inverter on C, MO_P 0.5 um) gave an output rise slew of 307 ps at 10 fF and 1170 ps at 50 fF at typ, against 111 ps and 207 ps for the kit's sg13g2_LevelUp.
+     - medium
+     - One output stage for both up-shifters, sized as a library x1 output with slews no worse than the kit's cell at 10 fF and 50 fF, typ and slow.
+     - datasheet slew rows, arcs of both up-shifters
+     - open (step 4)
+
+4. Review of the IST steps
+--------------------------
+
+A further review covered the inverse-Schmitt-trigger cells and the steps that carry them, with schematic decks at the project's core sizes and a trial IST. The plan was changed before those steps were filed. The table gives each finding in short and the step that must cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 18 7
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G1
+     - With ripple on a slow ramp, or a ramp that stops below mid-rail and turns back, a correct IST crosses 50% more than once, because while the Schmitt half holds its output follows an inverter without hysteresis. A plain 50% rule fails good cells, and its result depends on the ripple's phase.
+     - high
+     - A stray pulse is an output crossing that no input crossing of Vth_L or Vth_H explains. The gated ripple is fixed and keeps the ramp monotonic, and the ripple tolerance is printed as a figure that gates nothing.
+     - the glitch detector's tests with a plain inverter's recorded response, row ist_glitches
+     - open (steps 3 and 5)
+   * - G2
+     - No single inverter on C meets the kit's falling output slew, because Y falls only as C rises and a wider inverter loads C. A 5 by 2.5 um inverter slowed the DCVS's slow tpHL from 2.4 ns to 3.7 ns.
+     - high
+     - A small inverter on C followed by larger stages, with the load on C and D kept as it is.
+     - datasheet slew rows, arcs of both up-shifters, the sizing bench at slow
+     - open (step 4)
+   * - G3
+     - After a short input pulse, the VDDH current read at one time point with trapezoidal integration swings by about 0.57 uA between points, so most good runs would fail a 100 nA check.
+     - medium
+     - The settled current is taken from an operating point of the final state, or as a 1 ns average with gear integration.
+     - the short-pulse sweep
+     - open (step 5)
+   * - G4
+     - The floor of C with the opposite pull-up on is 0 V by construction and bounds nothing. The binding floor, with C's own pull-up on, is about 0.13 V at typ but 1.22 V at cross_low, above a trial IST's Vth_L of 1.18 V.
+     - medium
+     - The input-range gap uses C's floor with its own pull-up on, and is also printed at cross_low and cross_low_cold, with 30 mismatch samples there.
+     - row ist_input_range, the sizing bench at cross_low and cross_low_cold
+     - open (steps 3 and 4)
+   * - G5
+     - With eight lead-in bits from the DC state, the first measured PRBS7 edge is the extreme one, because E and F remember longer than eight bits.
+     - medium
+     - Two PRBS7 periods are run and the second is measured, and a test checks that the first measured edge is no outlier.
+     - the jitter measure's tests, compare rows
+     - open (steps 5 and 9)
+   * - G6
+     - With the DCVS core of ls_up_dcvs_x1, a trial IST and a 1.5 by 2 um output inverter, the IST cell rose in 533 ps against the DCVS's 327 ps at typ, because the IST's eight input gates load C and D, and C's floor at cross_low (1.52 V) lay above the trial Vth_L.
+     - medium
+     - ls_up_ist_x1 chooses its own core sizes for speed, balance, the floor rule and the IST's input load.
+     - row ist_input_range at every corner, compare rows, quiescent row
+     - open (step 4)
+
+The reviewer also reported what held: ls_up_ist_x1 crossed exactly twice on a rippled ramp of A in every phase tried, no edge was lost at 200 Mb/s at slow, and a 5 ps PRBS step agreed with a 1 ps step within 0.3 ps. These are the reviewer's figures and are run again by the project's benches in steps 4 and 5.

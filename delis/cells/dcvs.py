@@ -2,11 +2,14 @@
 # dcvs.py    DCVS up-shifter layout, pad-pitch block
 # ---------------------------------------------------------------------------
 
+from functools import cache
+
 from delis import kit
-from delis.layout import devices, draw, frame
+from delis.layout import devices, draw, frame, ports
 from delis.layout.devices import Size
 from delis.layout.route import Router
 
+PINS = ["A", "Y", "VDD", "VDDH", "VSS"]
 LV_N, LV_P = "sg13_lv_nmos", "sg13_lv_pmos"
 HV_N, HV_P = "sg13_hv_nmos", "sg13_hv_pmos"
 
@@ -51,6 +54,12 @@ def ls_up_dcvs(drive: int = 1):
     """Y = A from VDD to VDDH through a cascoded DCVS latch."""
     if drive not in SIZES:
         raise ValueError(f"ls_up_dcvs has no drive {drive} (have {sorted(SIZES)})")
+    return _draw(drive)
+
+
+# a cell name may exist once in gdsfactory's layout, so a second call returns the first Component
+@cache
+def _draw(drive: int):
     sizes = SIZES[drive]
     gf = kit.activate_pdk()
     component = gf.Component(f"ls_up_dcvs_x{drive}")
@@ -170,7 +179,7 @@ def ls_up_dcvs(drive: int = 1):
 
     if vdd_tap[0] + 1.0 > template.width or n_start < 0.5:
         raise kit.KitError(f"ls_up_dcvs_x{drive} does not fit the {template.width} um pad pitch")
-    return component
+    return ports.add(component, PINS)
 
 
 def row_width(order, sizes) -> float:

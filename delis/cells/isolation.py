@@ -6,8 +6,10 @@
 # inverter's Y_N). The series node between A and EN has no contact.
 # Taps, wells and implants follow the kit's standard-cell frame.
 
+from functools import cache
+
 from delis import kit, template
-from delis.layout import draw
+from delis.layout import draw, ports
 
 gf = kit.activate_pdk()
 
@@ -77,6 +79,7 @@ def _contacts(c, x0: float, y0: float, y1: float, top_first: bool = False) -> tu
     return start, round(start + span, 3)
 
 
+@cache
 def iso_and_lv() -> gf.Component:
     frame = template.default()
     height = frame["row"]["height"]
@@ -165,4 +168,4 @@ def iso_and_lv() -> gf.Component:
     draw.pin(c, "Y", "Metal1", c3, n_c3[0] - M1_END, y_x1, p_c3[1] + M1_END)
     for name in ("Metal1", "Metal1.pin"):
         draw.box(c, name, round(c3 - 0.07, 3), col_bottom_p, y_x1, p_c3[1] + M1_END)
-    return c
+    return ports.add(c, ["A", "EN", "Y", "VDD", "VSS"])

@@ -61,7 +61,7 @@ run folder. The figures of this study were produced by::
 
     python3 benches/dcvs_sizing/run.py build/dcvs_sizing
 
-The runner prints the tables of sections 4 and 7 and writes every figure to
+``make dcvs-sizing`` runs the same command with the project's venv. The runner prints the tables of sections 4 and 7 and writes every figure to
 results.json in the output folder. The decks are the following.
 
 ============== ===============================================================================

@@ -30,7 +30,7 @@ The tech LEF values are the kit's high-resistance set. The typical set of the ki
 3. Peak VSS rise
 ----------------
 
-The peak rise at the worst channel slot is listed below, from ``python3 benches/rail_drop/run.py build/rail_drop`` (12 ngspice runs, about 2 s). Slots are numbered from 1 at the west pad, so the out channels are slots 2 to 9.
+The peak rise at the worst channel slot is listed below, from ``python3 benches/rail_drop/run.py build/rail_drop`` (12 ngspice runs, about 2 s), which ``make rail-drop`` repeats with the project's venv. Slots are numbered from 1 at the west pad, so the out channels are slots 2 to 9.
 
 ====== =============== ========== ================ ===============
 feed   rails           worst slot trapezoid (mV)   triangle (mV)

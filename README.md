@@ -15,6 +15,13 @@ The pad-pitch width is the SIZE of sg13g2_IOPadAnalog in the kit's sg13g2_io LEF
 
 ## 2. Set-up
 
+On a fresh clone, two commands do all the set-up and the work:
+
+    make build      # every cell that exists, into build/
+    make ci         # unit tests, build, extraction, template rules, signoff run
+
+Both first make the Python venv (.venv, Python 3.12) with `make venv`. It installs the package with uv and compiled bytecode, and ihp-gdsfactory with --no-deps, and a stamp file (.venv/.installed) makes a second call cost nothing. If ihp-gdsfactory can't be imported, the layer map is read from the kit's sg13g2.lyp instead.
+
 The tools below must be on PATH. They are not installed by the project.
 
 | tool | used for |
@@ -23,14 +30,9 @@ The tools below must be on PATH. They are not installed by the project.
 | KLayout | the kit's PCells and DRC deck, rules/template.drc |
 | Magic, Netgen | extraction and LVS inside `signoff` |
 | ngspice | simulation inside `signoff` and the benches |
-| Python 3.12 | the `delis` package |
+| Python 3.12 | the `delis` package, found on PATH or in pyenv's versions folder |
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2`. The package is installed into a venv by uv with compiled bytecode, as .ci/run does. ihp-gdsfactory is installed with --no-deps. If ihp-gdsfactory can't be imported, the layer map is read from the kit's sg13g2.lyp instead.
-
-Two commands cover normal use:
-
-    make build      # every cell that exists, into build/
-    make ci         # unit tests, build, extraction, template rules, signoff run
+The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/delis.toml` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make ci` prints at the end.
 
@@ -43,13 +45,15 @@ Every command fails with a one-line error and a non-zero exit on an unknown cell
 | `delis build CELL... --out DIR` | GDS, CDL, LEF and Verilog of each cell in DIR/gds, DIR/cdl, DIR/lef, DIR/verilog |
 | `make views` | copies the built LEF and Verilog into lef/ and verilog/, which are committed |
 | `make check-template` | runs rules/template.drc (well gaps by supply) on every built cell |
+| `make dcvs-sizing`, `make rail-drop` | the studies of doc/studies/ |
 | `delis char`, `delis bank`, `delis jitter`, `make corners` | not built yet (signoff/pending) |
 
-From Python, the cells are gdsfactory Components:
+From Python, the cells are gdsfactory Components with one electrical port per pin shape, named as the LEF pin (or VDD_1, VDD_2 and so on where a pin has several shapes) and facing out of the nearest cell edge:
 
     from delis import cells
     shifter = cells.ls_up_dcvs(drive=1)
     gate = cells.iso_and_lv()
+    shifter.ports["A"]
 
 ## 4. Repository
 
