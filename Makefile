@@ -12,6 +12,8 @@ KLAYOUT ?= klayout
 CELLS   ?= ls_up_dcvs_x1 iso_and_lv
 OUT     ?= build
 CONFIG  ?= signoff/delis.toml
+CORNERS ?= typ slow
+JOBS    ?= $(shell nproc)
 
 # one line per step with its minutes
 define step
@@ -19,8 +21,8 @@ define step
 	echo "== $(1): $$(echo "scale=1; ($$(date +%s) - $$start) / 60" | bc) min"; exit $$status
 endef
 
-.PHONY: all venv build views extract check-template test signoff ci corners pending studies \
-	dcvs-sizing rail-drop
+.PHONY: all venv build views extract char quiescent-deck check-template test signoff ci corners \
+	pending studies dcvs-sizing rail-drop eq6-plateau
 
 all: build
 
@@ -52,12 +54,21 @@ $(STAMP): pyproject.toml
 build: $(STAMP)
 	$(DELIS) build $(CELLS) --out $(OUT)
 
-views: build
+# the Verilog specify delays come from lib/, so the Liberty is copied first
+views:
+	cp $(OUT)/lib/*.lib lib/
+	$(MAKE) --no-print-directory build
 	cp $(OUT)/lef/*.lef lef/
 	cp $(OUT)/verilog/*.v verilog/
 
 extract:
 	signoff extract $(CONFIG)
+
+char: $(STAMP)
+	$(DELIS) char $(CELLS) $(addprefix --corner ,$(CORNERS)) --out $(OUT)/lib -j $(JOBS)
+
+quiescent-deck: $(STAMP)
+	$(PYTHON) -m delis.analysis.quiescent deck
 
 # ---------------------------------------------------------------------------
 # Checks
@@ -85,13 +96,17 @@ signoff:
 # Studies
 # ---------------------------------------------------------------------------
 
-studies: dcvs-sizing rail-drop
+studies: dcvs-sizing rail-drop eq6-plateau
 
 dcvs-sizing: $(STAMP)
 	$(PYTHON) benches/dcvs_sizing/run.py $(OUT)/dcvs_sizing
 
 rail-drop: $(STAMP)
 	$(PYTHON) benches/rail_drop/run.py $(OUT)/rail_drop
+
+eq6-plateau: $(STAMP)
+	$(PYTHON) benches/plateau/run.py $(OUT)/extracted/ls_up_dcvs_x1.spice typ --out $(OUT)/plateau
+	$(PYTHON) benches/plateau/run.py $(OUT)/extracted/ls_up_dcvs_x1.spice slow --out $(OUT)/plateau
 
 pending:
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
@@ -105,6 +120,7 @@ ci:
 	$(call step,unit tests,$(MAKE) --no-print-directory test)
 	$(call step,build,$(MAKE) --no-print-directory build)
 	$(call step,extract,$(MAKE) --no-print-directory extract)
+	$(call step,characterisation,$(MAKE) --no-print-directory char)
 	$(call step,template rules,$(MAKE) --no-print-directory check-template)
 	$(call step,signoff run,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import shutil
+import sys
 import tempfile
 from pathlib import Path
 
@@ -11,6 +12,11 @@ from delis.views import cdl, lef, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEWS = ("gds", "cdl", "lef", "verilog")
+
+# specify delays: the typical Liberty at the datasheet's 50 ps input and 10 fF
+SPECIFY_CORNER = "typ"
+SPECIFY_SLEW_NS = 0.05
+SPECIFY_LOAD_PF = 0.010
 SUFFIX = {"gds": ".gds", "cdl": ".cdl", "lef": ".lef", "verilog": ".v"}
 
 
@@ -69,4 +75,17 @@ def _views(cell: cells.Cell, folder: Path):
         lef.write(component.kdb_cell, folder / "lef" / f"{cell.name}.lef", macro_class="BLOCK",
                   size=(frame.width, frame.height), ports=list(cell.ports))
 
-    verilog.write(cell.name, list(cell.ports), cell.function, folder / "verilog" / f"{cell.name}.v")
+    verilog.write(cell.name, list(cell.ports), cell.function, folder / "verilog" / f"{cell.name}.v",
+                  delays=specify_delays(cell.name))
+
+
+def specify_delays(name: str) -> dict | None:
+    """Delays of the typical Liberty, or None for a cell that is not characterised yet."""
+    from delis.char import corners, liberty
+
+    path = ROOT / "lib" / f"{corners.load()[SPECIFY_CORNER].library}.lib"
+    if name not in liberty.cells_in(path):
+        print(f"delis: {name} is not in {path.name} yet, so its Verilog has no specify block",
+              file=sys.stderr)
+        return None
+    return liberty.arc_delays(path, name, SPECIFY_SLEW_NS, SPECIFY_LOAD_PF)

@@ -18,6 +18,14 @@ def _build(args) -> int:
     return 0
 
 
+def _char(args) -> int:
+    from delis import char
+
+    for path in char.run(args.cells, args.corner, Path(args.out), args.jobs, args.netlist, Path(args.runs)):
+        print(path)
+    return 0
+
+
 def _unbuilt(command: str):
     def run(args) -> int:
         raise NotImplementedError(f"delis {command} is not built yet (see signoff/pending)")
@@ -37,7 +45,12 @@ def parser() -> argparse.ArgumentParser:
     char = commands.add_parser("char", help="Liberty per corner")
     char.add_argument("cells", nargs="+")
     char.add_argument("--corner", action="append", default=[])
-    char.set_defaults(run=_unbuilt("char"))
+    char.add_argument("--out", default="lib")
+    char.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at a time (default: cores)")
+    char.add_argument("--netlist", default="signoff",
+                      help="signoff (build/extracted), kpex (build/kpex) or a path pattern with {cell}")
+    char.add_argument("--runs", default="build/char", help="folder of the run folders")
+    char.set_defaults(run=_char)
 
     bank = commands.add_parser("bank", help="channel bank beside the kit's pads")
     bank.add_argument("--out-ch", type=int, default=8)
@@ -57,7 +70,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return args.run(args)
     except (cells.UnknownCell, kit.KitError, template.TemplateError, NotImplementedError,
-            ValueError, OSError) as error:
+            ValueError, OSError, RuntimeError) as error:
         print(f"delis: {error}", file=sys.stderr)
         return 2
 

@@ -27,7 +27,7 @@ The findings below come from the design review of the plan, which looked for fai
      - high
      - The IST takes its input from C and D. Its falling threshold must lie above their floor, both shifters share one core size, and the quiescent row catches a static path.
      - spec rows ist_input_range and quiescent
-     - open (steps 2 and 4)
+     - quiescent row in force; ist_input_range open (step 4)
    * - R3
      - E and F fall slowly (body effect of MP3 and MP4) and stay well above Vthp within a bit, so an IST sized for a full swing never re-arms.
      - high
@@ -75,7 +75,7 @@ The findings below come from the design review of the plan, which looked for fai
      - medium
      - Slow delay target 720 ps, cells balanced over both corners.
      - datasheet at both corners
-     - open (step 2)
+     - datasheet at typ and slow in force; balance of ls_up_ist_x1 open (step 4)
    * - R11
      - With the IST fed from E and F, E and F rest near 0.85 V, so the IST inputs draw 9 uA to 18 uA from VDDH in both states.
      - high

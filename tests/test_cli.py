@@ -54,6 +54,61 @@ def test_pdk_root_elsewhere(tmp_path):
     refused(delis("build", "iso_and_lv", "--out", str(out), env=env), out, "not found under PDK_ROOT")
 
 
+# ---------------------------------------------------------------------------
+# delis char refusals
+# ---------------------------------------------------------------------------
+
+def char_refused(result, out: Path, words: str):
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert words in lines[0]
+    assert not out.exists() or not list(out.glob("*.lib"))
+    assert not out.exists() or not list(out.glob(".delis-char-*"))
+
+
+def netlist_folder(tmp_path, text):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / "iso_and_lv.spice").write_text(text)
+    return str(folder / "{cell}.spice")
+
+
+def test_char_unknown_corner(tmp_path):
+    out = tmp_path / "lib"
+    result = delis("char", "iso_and_lv", "--corner", "typ", "--corner", "nocorner", "--out", str(out))
+    char_refused(result, out, "unknown corner nocorner")
+
+
+def test_char_unknown_cell(tmp_path):
+    out = tmp_path / "lib"
+    char_refused(delis("char", "nocell", "--corner", "typ", "--out", str(out)), out, "unknown cell nocell")
+
+
+def test_char_missing_netlist(tmp_path):
+    out = tmp_path / "lib"
+    result = delis("char", "iso_and_lv", "--corner", "typ", "--out", str(out),
+                   "--netlist", str(tmp_path / "none" / "{cell}.spice"))
+    char_refused(result, out, "extracted netlist missing")
+
+
+def test_char_garbled_netlist(tmp_path):
+    out = tmp_path / "lib"
+    pattern = netlist_folder(tmp_path, ".subckt iso_and_lv A EN Y VDD\n.ends\n")
+    result = delis("char", "iso_and_lv", "--corner", "typ", "--out", str(out), "--netlist", pattern)
+    char_refused(result, out, "garbled netlist")
+
+
+def test_char_failing_ngspice_run(tmp_path):
+    out = tmp_path / "lib"
+    # a device with no model: ngspice stops at the first deck
+    pattern = netlist_folder(tmp_path, ".subckt iso_and_lv A EN Y VDD VSS\n"
+                                       "XM1 Y A VSS VSS sg13_no_such_model w=1u l=0.13u\n.ends\n")
+    result = delis("char", "iso_and_lv", "--corner", "typ", "--out", str(out), "--netlist", pattern,
+                   "--runs", str(tmp_path / "runs"), "-j", "1")
+    char_refused(result, out, "ngspice failed")
+
+
 def test_unbuilt_command_refuses():
     result = delis("bank")
     assert result.returncode != 0

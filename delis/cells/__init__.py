@@ -14,6 +14,26 @@ class Cell:
     draw: str                      # module:function
     drive: int | None = None
     domains: dict = field(default_factory=dict)
+    slews_ns: tuple[float, ...] = ()
+    loads_pf: tuple[float, ...] = ()
+    latch: dict = field(default_factory=dict)   # inner node: level as a function of the inputs
+    enable: str | None = None                   # isolation enable pin
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p["name"] for p in self.ports if p["use"] == "SIGNAL" and p["direction"] == "INPUT"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p["name"] for p in self.ports if p["use"] == "SIGNAL" and p["direction"] == "OUTPUT"]
+
+    @property
+    def supplies(self) -> list[str]:
+        return [p["name"] for p in self.ports if p["use"] == "POWER"]
+
+    @property
+    def grounds(self) -> list[str]:
+        return [p["name"] for p in self.ports if p["use"] == "GROUND"]
 
 
 def _port(name, direction, use="SIGNAL"):
@@ -29,11 +49,19 @@ ROW_AND = (
     _port("VDD", "INOUT", "POWER"), _port("VSS", "INOUT", "GROUND"),
 )
 
+# Index points of the Liberty tables. Delay bends against input slew where
+# the input edge becomes slower than the cell's own response, so slews are
+# spaced densely at the low end; delay is near linear in load.
 CELLS = {
     "ls_up_dcvs_x1": Cell("ls_up_dcvs_x1", "A", "block", SHIFTER_UP, "dcvs:ls_up_dcvs", 1,
-                          {"A": "VDD", "Y": "VDDH"}),
+                          {"A": "VDD", "Y": "VDDH"},
+                          slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
+                          loads_pf=(0.001, 0.005, 0.015, 0.04, 0.1),
+                          latch={"C": "!A", "E": "!A", "D": "A"}),
     "iso_and_lv": Cell("iso_and_lv", "A & EN", "row", ROW_AND, "isolation:iso_and_lv", None,
-                       {"A": "VDD", "EN": "VDD", "Y": "VDD"}),
+                       {"A": "VDD", "EN": "VDD", "Y": "VDD"},
+                       slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
+                       loads_pf=(0.001, 0.004, 0.012, 0.03, 0.08), enable="EN"),
 }
 
 

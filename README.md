@@ -18,7 +18,7 @@ The pad-pitch width is the SIZE of sg13g2_IOPadAnalog in the kit's sg13g2_io LEF
 On a fresh clone, two commands do all the set-up and the work:
 
     make build      # every cell that exists, into build/
-    make ci         # unit tests, build, extraction, template rules, signoff run
+    make ci         # unit tests, build, extraction, characterisation, template rules, signoff run
 
 Both first make the Python venv (.venv, Python 3.12) with `make venv`. It installs the package with uv and compiled bytecode, and ihp-gdsfactory with --no-deps, and a stamp file (.venv/.installed) makes a second call cost nothing. If ihp-gdsfactory can't be imported, the layer map is read from the kit's sg13g2.lyp instead.
 
@@ -43,10 +43,17 @@ Every command fails with a one-line error and a non-zero exit on an unknown cell
 | command | result |
 |---|---|
 | `delis build CELL... --out DIR` | GDS, CDL, LEF and Verilog of each cell in DIR/gds, DIR/cdl, DIR/lef, DIR/verilog |
-| `make views` | copies the built LEF and Verilog into lef/ and verilog/, which are committed |
+| `delis char CELL... --corner typ --corner slow --out DIR` | one Liberty per corner in DIR, from ngspice runs on the extracted netlists |
+| `make char` | `delis char` of every cell at typ and slow into build/lib |
+| `make views` | copies build/lib into lib/, rebuilds, and copies the LEF and Verilog into lef/ and verilog/, which are committed |
 | `make check-template` | runs rules/template.drc (well gaps by supply) on every built cell |
-| `make dcvs-sizing`, `make rail-drop` | the studies of doc/studies/ |
-| `delis char`, `delis bank`, `delis jitter`, `make corners` | not built yet (signoff/pending) |
+| `make dcvs-sizing`, `make rail-drop`, `make eq6-plateau` | the studies of doc/studies/ |
+| `make quiescent-deck` | writes benches/quiescent/quiescent.sp from the cell table |
+| `delis bank`, `delis jitter`, `make corners` | not built yet (signoff/pending) |
+
+`delis char` reads the netlist that `signoff extract` writes (build/extracted/CELL.spice), which is the one that signoff simulates again. `--netlist kpex` reads build/kpex/CELL.spice instead, a klayout-pex netlist that the user makes (klayout-pex is not installed by the project and was not tried here), and `--netlist PATTERN` takes any path with `{cell}` in it. Each Liberty holds the cells of one call, so characterise every cell together, as `make char` does. The runs go to build/char, one folder and one ngspice thread each, `-j N` at a time (default: the cores the process may use).
+
+Each edge is simulated from the DC state that the input before it sets, with the latch nodes of a DCVS cell given by .nodeset. The stack nodes E and F of ls_up_dcvs_x1 drift for far longer than a bit, and their DC levels give its slowest edges, so the tables hold those. Tables are 5 by 5 (input slew by load), with the delay at 50% and the slew from 20% to 80% of each pin's own supply and a straight input ramp. Internal energy is the energy from every supply less leakage and less the load's C V^2 on the edge where the cell charges it. Leakage counts every source, including gate leakage drawn through a high input. The Verilog specify delays are the typical Liberty's at 50 ps and 10 fF.
 
 From Python, the cells are gdsfactory Components with one electrical port per pin shape, named as the LEF pin (or VDD_1, VDD_2 and so on where a pin has several shapes) and facing out of the nearest cell edge:
 
@@ -61,12 +68,12 @@ The folders follow the flow from drawing to sign-off.
 
 | folder | holds |
 |---|---|
-| delis/ | the package: cli.py, template.py, kit.py, layout/, cells/, views/, analysis/ |
+| delis/ | the package: cli.py, template.py, kit.py, layout/, cells/, views/, char/, analysis/ |
 | schematics/ | SPICE schematics, one per cell, never derived from the layout |
 | spec/ | template.toml, corners.toml |
-| benches/ | ngspice decks and study runners (dcvs_sizing, rail_drop) |
+| benches/ | ngspice decks and runners: quiescent and plateau (signoff's benches), dcvs_sizing, rail_drop |
 | rules/ | template.drc (KLayout) |
 | signoff/ | delis.toml, delis.limits.toml (locked copy), pending |
-| lef/, verilog/ | committed views |
-| doc/ | design_review.rst, studies/ (dcvs_sizing, rail_drop) |
+| lib/, lef/, verilog/ | committed views |
+| doc/ | design_review.rst, studies/ (dcvs_sizing, rail_drop, eq6_plateau) |
 | tests/ | unit tests, tests/cases (made here), tests/fixtures (taken from elsewhere) |
