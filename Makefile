@@ -22,7 +22,7 @@ define step
 endef
 
 .PHONY: all venv build views extract char quiescent-deck check-template test signoff ci corners \
-	pending studies dcvs-sizing rail-drop eq6-plateau
+	pending studies dcvs-sizing rail-drop eq6-plateau datasheet
 
 all: build
 
@@ -103,6 +103,10 @@ dcvs-sizing: $(STAMP)
 
 rail-drop: $(STAMP)
 	$(PYTHON) benches/rail_drop/run.py $(OUT)/rail_drop
+
+# reads build/extracted and build/gds, so run make build extract first
+datasheet: $(STAMP)
+	$(PYTHON) benches/datasheet/run.py $(OUT)/datasheet
 
 eq6-plateau: $(STAMP)
 	$(PYTHON) benches/plateau/run.py $(OUT)/extracted/ls_up_dcvs_x1.spice typ --out $(OUT)/plateau

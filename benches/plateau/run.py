@@ -16,6 +16,7 @@ REPO = BENCH.parent.parent
 sys.path.insert(0, str(REPO))
 
 from delis import kit  # noqa: E402
+from delis.analysis import waveform  # noqa: E402
 from delis.analysis.measure import figures  # noqa: E402
 from delis.analysis.plateau import (balance_point, balance_point_with_body,  # noqa: E402
                                     common_plateau, interpolate)
@@ -159,31 +160,21 @@ def need(values, names, source):
 
 
 def read_waves(path, names):
-    if not path.is_file():
-        raise BenchError(f"no waveforms written ({path})")
-    rows = path.read_text().split("\n")
-    header = rows[0].split()
-    missing = [name for name in ["time", *names] if name not in header]
+    try:
+        columns = waveform.read_columns(path)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
+    missing = [name for name in names if name not in columns]
     if missing:
         raise BenchError(f"{path}: no column {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for line in rows[1:]:
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            raise BenchError(f"{path}: row with {len(fields)} columns, header has {len(header)}")
-        for name, field in zip(header, fields):
-            columns[name].append(float(field))
     return columns["time"], [columns[name] for name in names]
 
 
 def rising_edge(time, wave, level):
-    for index in range(len(time) - 1):
-        if wave[index] < level <= wave[index + 1]:
-            share = (level - wave[index]) / (wave[index + 1] - wave[index])
-            return time[index] + share * (time[index + 1] - time[index])
-    raise BenchError(f"no rising edge through {level:.3f} V")
+    try:
+        return waveform.crossing(time, wave, level, True)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------

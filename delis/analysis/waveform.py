@@ -43,6 +43,39 @@ def read_wrdata(path, names: list[str]) -> dict[str, list[float]]:
     return waves
 
 
+def read_columns(path) -> dict[str, list[float]]:
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"waveform missing: {path}")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveformError(f"waveform {path} holds fewer than two time points")
+
+    names = lines[0].split()
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise WaveformError(f"waveform {path} has no usable header: {lines[0]!r}")
+    columns: dict[str, list[float]] = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise WaveformError(f"waveform {path} line {number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(text) for text in fields]
+        except ValueError:
+            raise WaveformError(f"waveform {path} line {number} is garbled: {line!r}") from None
+        if any(not math.isfinite(value) for value in values):
+            raise WaveformError(f"waveform {path} line {number} is not finite: {line!r}")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+
+    # ngspice may repeat a time point at a breakpoint
+    times = columns["time"]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise WaveformError(f"waveform {path}: time runs backwards")
+    return columns
+
+
 def check(time: list[float], *values: list[float]):
     if len(time) < 3:
         raise WaveformError(f"waveform has {len(time)} points")

@@ -74,7 +74,7 @@ def _arc_lines(result: ArcResult, template: str, indent: str) -> list[str]:
     return lines
 
 
-def _power_lines(result: ArcResult, template: str, indent: str, related_pg: str | None) -> list[str]:
+def _power_lines(result: ArcResult, template: str, indent: str) -> list[str]:
     arc = result.arc
     lines = [f"{indent}internal_power () {{", f'{indent}  related_pin : "{arc.pin}";']
     if arc.side:
@@ -136,7 +136,7 @@ def cell_lines(result: CellResult) -> list[str]:
     for arc_result in result.arcs:
         lines += _arc_lines(arc_result, template, "      ")
     for arc_result in result.arcs:
-        lines += _power_lines(arc_result, template, "      ", cell.domains[output])
+        lines += _power_lines(arc_result, template, "      ")
     lines += ["    }", "  }"]
     return lines
 

@@ -1,0 +1,340 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst
+.. Datasheet of the delis level-shifter library
+.. ---------------------------------------------------------------------------
+
+================
+delis datasheet
+================
+
+1. Library
+==========
+
+delis is a level-shifter cell library for the IHP SG13G2 process. Its cells
+carry logic between the 1.2 V core supply (VDD) and the 3.3 V I/O supply (VDDH)
+of a pad-ring I/O bank. The cells built so far are listed below.
+
+============== ================================= ============ ============= ===================================
+cell           function                          input domain output domain frame
+============== ================================= ============ ============= ===================================
+ls_up_dcvs_x1  Y = A, cascoded DCVS up-shifter   VDD          VDDH          pad-pitch block, 80 um by 15.12 um
+iso_and_lv     Y = A & EN, isolation AND         VDD          VDD           row cell, 2.40 um by 3.78 um
+============== ================================= ============ ============= ===================================
+
+The kit's own up-shifter, sg13g2_LevelUp of the sg13g2_io library, is measured
+on the same testbench and shown beside ls_up_dcvs_x1 as the reference.
+
+2. Operating conditions
+=======================
+
+Every figure is given at the two corners below. The kit's models are taken from
+the mos_tt and mos_ss sections of cornerMOSlv.lib and cornerMOShv.lib.
+
+====== ======= ======= ======== ========
+corner process VDD (V) VDDH (V) temp (C)
+====== ======= ======= ======== ========
+typ    tt      1.20    3.30     25
+slow   ss      1.08    3.00     125
+====== ======= ======= ======== ========
+
+The input A is driven by an ideal source from VSS to VDD with a slew of 50 ps
+from 20% to 80%, which is a linear ramp of 83.3 ps from 0% to 100%. Y is loaded
+with 10 fF unless a figure names 50 fF. EN of iso_and_lv is held at VDD, except
+in the leakage states that name EN low. Each threshold is taken against the
+supply of the pin's own domain, so a delay of an up-shifter runs from 50% of VDD
+at A to 50% of VDDH at Y. The figures are defined as follows.
+
+======================= ===========================================================================
+figure                  definition
+======================= ===========================================================================
+tpLH, tpHL              50% of A to 50% of Y, for A rising and A falling. A 100 MHz square wave
+                        follows 10 ns with A low, the first cycle is taken as lead-in, and the
+                        greatest delay of the next three cycles is given.
+rise and fall mismatch  \|tpLH - tpHL\|, computed before rounding, so it can differ by 1 ps from
+                        the difference of the rounded delays
+energy per cycle        energy drawn from each supply source over the same three cycles, divided by
+                        three. It contains the charge of the load and the leakage, and it does not
+                        contain the energy delivered by the source that drives A.
+leakage                 current drawn from each supply source at the DC operating point of each
+                        input state, with no load on Y
+highest toggle rate     highest rate of a square wave on A at which Y comes within 10% of both of
+                        its rails in every cycle, judged over 16 cycles after 1 ns with A low and 8
+                        cycles of lead-in
+output slew             20% to 80% of Y, greatest of the same three cycles as the delays
+======================= ===========================================================================
+
+The highest toggle rate is searched by bisection on a log scale between 100 MHz
+and 5 GHz. 100 MHz must pass and 5 GHz must fail, and eight bisection steps
+follow, so the search ends on a pair of rates 1.5% apart. The figure is the
+higher rate that passed, rounded down to 1 MHz. A cell that fails at 100 MHz is
+shown as failing there, and one that passes at 5 GHz is shown as above 5 GHz.
+Near 5 GHz the input ramps take up most of each half period, which limits the
+bench rather than the cell.
+
+3. Testbench and netlists
+=========================
+
+Every figure of this datasheet was made by one run of the testbench
+benches/datasheet/run.py, with ngspice-45, on two cores::
+
+    taskset -c 0,1 .venv/bin/python benches/datasheet/run.py build/datasheet
+
+``make datasheet`` runs the same command. Each ngspice run has its own run
+folder under build/datasheet with the kit's .spiceinit and one thread, and the
+runner writes every figure and the list of its trials to results.json there.
+Every transient has a fixed step limit (10 ps at 100 MHz, 1/200 of the period
+in the toggle runs), no run is limited by time, and no figure depends on a
+random draw. The decks are listed below.
+
+========== =============================================================================
+deck       content
+========== =============================================================================
+tran.cir   four cycles at 100 MHz after 10 ns with A low, one cell with 10 fF and one
+           with 50 fF on supplies of their own
+leak.cir   one cell per state of A and EN at DC, each on supplies of its own
+toggle.cir one cell with 10 fF and a square wave at the rate under test
+========== =============================================================================
+
+The DC operating point of a DCVS latch is set with .nodeset to the state that A
+selects, because ngspice can otherwise settle the latch in the false state. The
+leakage run also checks that Y sits within 10% of the expected rail in every
+state, so a false state fails the run.
+
+The netlists are the following.
+
+============== ==========================================================================
+cell           netlist
+============== ==========================================================================
+ls_up_dcvs_x1  extracted with parasitics (Magic, through ``signoff extract``), written
+               to build/extracted/ls_up_dcvs_x1.spice by ``make build extract``
+iso_and_lv     extracted with parasitics in the same way, build/extracted/iso_and_lv.spice
+sg13g2_LevelUp pre-layout, subcircuit sg13g2_LevelUp of the kit's sg13g2_io CDL, read from
+               the kit at run time
+============== ==========================================================================
+
+Before the run, the extracted netlists were compared with a fresh ``delis build``
+and ``signoff extract`` of the same sources, and they were identical. The kit's CDL needs two changes before ngspice can read
+it, and the runner makes them in the run folder (build/datasheet/netlists),
+never in the kit:
+
+* Every MOSFET is an M line, while the kit's ngspice models are subcircuits, so
+  each M line is turned into an X call of sg13_lv_nmos, sg13_hv_pmos and so on
+  with its nodes and parameters unchanged.
+* The NMOS bulks are on the node sub!, which the ptap1 line XR0 (207 ohm) ties to
+  vss. The ptap1 line is dropped and sub! is merged into vss, because the
+  extracted netlists of our cells take the NMOS bulk from VSS directly and the
+  tap resistance carries only junction leakage.
+
+The kit cell's pins i, o, vdd, iovdd and vss are connected as A, Y, VDD, VDDH
+and VSS.
+
+4. ls_up_dcvs_x1
+================
+
+4.1 Design
+----------
+
+ls_up_dcvs_x1 is the clamped DCVS up-shifter of "A Novel Low Delay High-Voltage
+Level Shifter with Transient Performance Insensitive to Parasitic Capacitance
+and Transfer Voltage Level" (section 2, Fig. 2) with its output domain
+referenced to VSS. A thin-oxide
+inverter on VDD gives A_N, thin-oxide switches pull the cascode sources down,
+thick-oxide cascodes gated by VDD protect them, and a cross-coupled thick-oxide
+pair with series pull-ups latches the nodes C and D at VDDH. One inverter on
+VDDH turns C into Y. The ports are listed below.
+
+==== ========= ====== ================================
+pin  direction domain use
+==== ========= ====== ================================
+A    input     VDD    data in
+Y    output    VDDH   data out, Y = A
+VDD  supply    VDD    1.2 V core supply
+VDDH supply    VDDH   3.3 V I/O supply
+VSS  ground           common ground of both domains
+==== ========= ====== ================================
+
+4.2 Switching figures
+---------------------
+
+The figures below were made by the run of section 3
+(``taskset -c 0,1 .venv/bin/python benches/datasheet/run.py build/datasheet``).
+ls_up_dcvs_x1 was simulated on its extracted netlist and sg13g2_LevelUp on the
+kit's pre-layout CDL. The goals are the targets of the delis architecture,
+section 10 (Targets), which were set for ls_up_ist_x1. That cell is not built
+yet, so the goals are shown as the library's aims and are not pass marks of
+ls_up_dcvs_x1.
+
+============================ ============= ============== ============= ============= ============== =============
+figure                       ls_up_dcvs_x1 sg13g2_LevelUp goal          ls_up_dcvs_x1 sg13g2_LevelUp goal
+                             typ           typ            typ           slow          slow           slow
+============================ ============= ============== ============= ============= ============== =============
+tpLH (ps)                    413           548            300 or less   767           1331           720 or less
+tpHL (ps)                    1457          634            300 or less   2364          1254           720 or less
+rise and fall mismatch (ps)  1044          87             30 or less    1598          77             40 or less
+energy per cycle, VDD (fJ)   31.3          18.7                         25.6          15.1
+energy per cycle, VDDH (fJ)  964.5         777.4          400 or less   770.6         718.3          400 or less
+energy per cycle, total (fJ) 995.8         796.2                        796.3         733.4
+highest toggle rate (MHz)    360           786            1200          221           372            600
+slew rise, 10 fF (ps)        307           111            111 or less   501           205            205 or less
+slew fall, 10 fF (ps)        230           127            127 or less   373           195            195 or less
+slew rise, 50 fF (ps)        1170          207            207 or less   1904          367            367 or less
+slew fall, 50 fF (ps)        448           221            221 or less   706           339            339 or less
+============================ ============= ============== ============= ============= ============== =============
+
+The slew goal is the kit's sg13g2_LevelUp on this run. The PRBS7 jitter goal of
+the same section is not measured here.
+
+The kit's figures of this run agree with the kit's figures in the target table
+of the delis architecture (section 10) within 1 ps, 1 fJ and 3 MHz.
+
+ls_up_dcvs_x1 is faster than the kit's cell on its rising edge and 2.3 times
+slower on its falling edge at typ. Y falls when A falls, D is pulled low, and F
+follows only through MP4 with its threshold raised by the body effect, so E and
+F meet on a plateau near VDDH/2 while MP1 charges C through MP3. The slow
+falling edge also sets the highest toggle rate, because above it Y no longer
+falls to within 10% of VSS in every cycle (0.33 V at 367 MHz at typ). The VDDH
+energy is 24% above the kit's at typ and 7% above it at slow.
+
+The single output inverter on C (MO_P 0.5 um) gives the rising slews, 307 ps
+at 10 fF and 1170 ps at 50 fF against 111 ps and 207 ps for the kit's cell at
+typ. The shared x1 output stage of the up-shifters is not built yet and stands
+in the pending list (unbuilt:stage:x1_output).
+
+4.3 Leakage
+-----------
+
+The currents drawn from each supply at DC are listed below in pA, from the same
+run.
+
+============== ============== ================ =================== ================= ==================
+corner         input state    ls_up_dcvs_x1    ls_up_dcvs_x1       sg13g2_LevelUp    sg13g2_LevelUp
+                              VDD (pA)         VDDH (pA)           VDD (pA)          VDDH (pA)
+============== ============== ================ =================== ================= ==================
+typ            A low          179.6            85.7                169.7             1.2
+typ            A high         72.3             85.8                154.3             0.6
+slow           A low          209.5            732.3               713.1             91.8
+slow           A high         764.5            729.4               1761.3            41.2
+============== ============== ================ =================== ================= ==================
+
+The VDDH leakage of ls_up_dcvs_x1 is the same in both states within 0.1 pA at
+typ and 3 pA at slow.
+
+5. iso_and_lv
+=============
+
+5.1 Design
+----------
+
+iso_and_lv is a NAND2 followed by an inverter in the VDD domain, drawn on the
+kit's CoreSite with the kit's rail widths, so that it abuts the kit's standard
+cells. EN low clamps Y low. The ports are listed below.
+
+==== ========= ====== ==========================
+pin  direction domain use
+==== ========= ====== ==========================
+A    input     VDD    data in
+EN   input     VDD    enable, Y is low while EN is low
+Y    output    VDD    data out, Y = A & EN
+VDD  supply    VDD    1.2 V core supply
+VSS  ground           ground
+==== ========= ====== ==========================
+
+5.2 Switching figures
+---------------------
+
+The figures of the arc from A to Y with EN high are listed below. They were
+made by the run of section 3
+(``taskset -c 0,1 .venv/bin/python benches/datasheet/run.py build/datasheet``)
+on the extracted netlist. The cell has no VDDH pin, so every figure of VDDH is
+not applicable, and the architecture gives no goal for this cell.
+
+============================ ======= =======
+figure                       typ     slow
+============================ ======= =======
+tpLH (ps)                    99      149
+tpHL (ps)                    83      122
+rise and fall mismatch (ps)  17      28
+energy per cycle, VDD (fJ)   27.1    22.1
+highest toggle rate (MHz)    4561    2928
+slew rise, 10 fF (ps)        52      81
+slew fall, 10 fF (ps)        40      65
+slew rise, 50 fF (ps)        210     326
+slew fall, 50 fF (ps)        157     260
+============================ ======= =======
+
+At 4561 MHz the half period is 110 ps, of which the input ramp takes 83 ps, so
+the typ toggle rate describes the cell with a nearly triangular input.
+
+5.3 Leakage
+-----------
+
+The current drawn from VDD at DC in each state of A and EN is listed below in
+pA, from the same run.
+
+=============== ======= =======
+input state     typ     slow
+=============== ======= =======
+A low, EN low   99.7    478.7
+A low, EN high  96.7    562.0
+A high, EN low  94.8    550.4
+A high, EN high 121.3   993.8
+=============== ======= =======
+
+6. Timing tables
+================
+
+The Liberty files in lib/ hold the characterised tables of each cell at both
+corners (delis_typ_1p20V_3p30V_25C.lib and delis_slow_1p08V_3p00V_125C.lib,
+written by ``make char``). Delay and slew are 5 by 5 tables over input slews of
+10 ps to 1 ns and loads of 1 fF to 100 fF (80 fF for iso_and_lv), with the same
+thresholds as this datasheet. Every edge of the tables starts from the DC state
+that the input before it sets. signoff's arcs check simulates the same netlists
+again and holds the tables to 5% or 2 ps.
+
+The table values at 50 ps and 10 fF are listed below beside the switching
+figures of sections 4.2 and 5.2. They were read from the committed Liberty
+files by bilinear interpolation (delis.char.liberty).
+
+=========================== ============== ============== ============== ==============
+figure at 50 ps, 10 fF      Liberty typ    bench typ      Liberty slow   bench slow
+=========================== ============== ============== ============== ==============
+ls_up_dcvs_x1 tpLH (ps)     423            413            804            767
+ls_up_dcvs_x1 tpHL (ps)     1626           1457           2631           2364
+ls_up_dcvs_x1 slew r/f (ps) 311 / 229      307 / 230      509 / 370      501 / 373
+iso_and_lv tpLH (ps)        99             99             149            149
+iso_and_lv tpHL (ps)        82             83             122            122
+=========================== ============== ============== ============== ==============
+
+The delays of ls_up_dcvs_x1 in the Liberty files are 2% to 12% longer than on
+the 100 MHz bench. E and F keep drifting towards their DC levels (about 0.9 V)
+for far longer than a bit, and from the DC state the contention at the next
+edge is the strongest, so the Liberty files give the slowest case, and the
+bench gives the case of an edge 5 ns after the one before. The energy differs
+in the same way. The Liberty internal energy at 50 ps and 10 fF is 464 fJ
+rising and 538 fJ falling at typ, which with the load's C V^2 of 109 fJ makes
+1110 fJ per cycle, against 996 fJ on the bench. For iso_and_lv, whose nodes
+settle within a bit, the Liberty gives 3.6 fJ rising and 9.1 fJ falling at typ,
+which with C V^2 of 14.4 fJ makes 27.1 fJ, as on the bench.
+
+7. Area
+=======
+
+Each cell's drawn device region is the box around its diffusion, poly and well
+shapes (Activ, GatPoly and NWell), which compares like for like with the kit's
+cell, whose frame holds only its devices. The regions were measured by the run
+of section 3 from build/gds and from the kit's sg13g2_io GDS.
+
+============== ============================ =============================
+cell           frame (um)                   drawn device region (um)
+============== ============================ =============================
+ls_up_dcvs_x1  80.00 by 15.12 (pad pitch)   40.54 by 11.91, 483 um2
+iso_and_lv     2.40 by 3.78 (5 sites)       2.88 by 4.32, 12.4 um2
+sg13g2_LevelUp                              4.75 by 20.04, 95.2 um2
+============== ============================ =============================
+
+The device region of iso_and_lv is larger than its frame, because its well and
+its tap diffusion run across the cell edges into the rows it shares with its
+neighbours. The device region of ls_up_dcvs_x1 is about five times that of the kit's cell,
+because its pull-down switches and cascodes (4 um and 6 um in two fingers each)
+are sized for the contention at the cross corner, and the two device rows and
+the well gap between the VDD and VDDH wells are laid out along the pad pitch.

@@ -11,7 +11,7 @@ The library holds the cells below. The other cells of the plan are listed as unb
 | ls_up_dcvs_x1 | Y = A, cascoded DCVS up-shifter | VDD | VDDH | pad-pitch block, 80 um by 15.12 um |
 | iso_and_lv | Y = A & EN, isolation AND | VDD | VDD | row cell on CoreSite, 2.40 um by 3.78 um |
 
-The pad-pitch width is the SIZE of sg13g2_IOPadAnalog in the kit's sg13g2_io LEF, read at build time. The shared frame (rails, straps, pin tracks, wells) is fixed in spec/template.toml.
+Liberty files at typ and slow are in lib/, and doc/datasheet.rst gives the cells' figures beside the kit's sg13g2_LevelUp. The pad-pitch width is the SIZE of sg13g2_IOPadAnalog in the kit's sg13g2_io LEF, read at build time. The shared frame (rails, straps, pin tracks, wells) is fixed in spec/template.toml.
 
 ## 2. Set-up
 
@@ -48,6 +48,7 @@ Every command fails with a one-line error and a non-zero exit on an unknown cell
 | `make views` | copies build/lib into lib/, rebuilds, and copies the LEF and Verilog into lef/ and verilog/, which are committed |
 | `make check-template` | runs rules/template.drc (well gaps by supply) on every built cell |
 | `make dcvs-sizing`, `make rail-drop`, `make eq6-plateau` | the studies of doc/studies/ |
+| `make datasheet` | the figures of doc/datasheet.rst from the extracted netlists and the kit's sg13g2_LevelUp, into build/datasheet |
 | `make quiescent-deck` | writes benches/quiescent/quiescent.sp from the cell table |
 | `delis bank`, `delis jitter`, `make corners` | not built yet (signoff/pending) |
 
@@ -71,9 +72,9 @@ The folders follow the flow from drawing to sign-off.
 | delis/ | the package: cli.py, template.py, kit.py, layout/, cells/, views/, char/, analysis/ |
 | schematics/ | SPICE schematics, one per cell, never derived from the layout |
 | spec/ | template.toml, corners.toml |
-| benches/ | ngspice decks and runners: quiescent and plateau (signoff's benches), dcvs_sizing, rail_drop |
+| benches/ | ngspice decks and runners: quiescent and plateau (signoff's benches), datasheet, dcvs_sizing, rail_drop |
 | rules/ | template.drc (KLayout) |
 | signoff/ | delis.toml, delis.limits.toml (locked copy), pending |
 | lib/, lef/, verilog/ | committed views |
-| doc/ | design_review.rst, studies/ (dcvs_sizing, rail_drop, eq6_plateau) |
+| doc/ | datasheet.rst, design_review.rst, studies/ (dcvs_sizing, rail_drop, eq6_plateau) |
 | tests/ | unit tests, tests/cases (made here), tests/fixtures (taken from elsewhere) |
