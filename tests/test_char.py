@@ -266,3 +266,41 @@ def test_missing_or_garbled_liberty_fails(tmp_path):
     (tmp_path / "bad.lib").write_text("cell (x) {\n")
     with pytest.raises(ValueError, match="no library group"):
         liberty.cells_in(tmp_path / "bad.lib")
+
+
+# ---------------------------------------------------------------------------
+# Leakage
+# ---------------------------------------------------------------------------
+
+def leakage_values(y_high=3.3):
+    # A low in state 0, high in state 1; 2 nA from VDDH, 1 nA from VDD, 0.1 nA into A
+    values = {"i(vvdd_0)": -1e-9, "i(vvddh_0)": -2e-9, "i(va_0)": 0.0, "v(y_0)": 0.0,
+              "i(vvdd_1)": -1e-9, "i(vvddh_1)": -2e-9, "i(va_1)": -0.1e-9, "v(y_1)": y_high}
+    return values
+
+
+def test_leakage_power_by_hand():
+    cell = cells.lookup("ls_up_dcvs_x1")
+    corner = corners.lookup(["typ"])[0]
+    found = engine.leakage_power(leakage_values(), cell, corner, [{"A": 0}, {"A": 1}])
+    assert found[(("A", 0),)] == pytest.approx(1.2e-9 + 6.6e-9)
+    assert found[(("A", 1),)] == pytest.approx(1.2e-9 + 6.6e-9 + 0.12e-9)
+
+
+@pytest.mark.parametrize("y_high, fails", [(3.3 * 0.901, False), (3.3 * 0.899, True)])
+def test_leakage_state_just_inside_and_past_ten_percent(y_high, fails):
+    cell = cells.lookup("ls_up_dcvs_x1")
+    corner = corners.lookup(["typ"])[0]
+    if fails:
+        with pytest.raises(CharError, match="expected 3.300 V"):
+            engine.leakage_power(leakage_values(y_high), cell, corner, [{"A": 0}, {"A": 1}])
+    else:
+        engine.leakage_power(leakage_values(y_high), cell, corner, [{"A": 0}, {"A": 1}])
+
+
+def test_leakage_with_a_missing_current_fails():
+    values = leakage_values()
+    del values["i(vvddh_1)"]
+    with pytest.raises(CharError, match="not printed"):
+        engine.leakage_power(values, cells.lookup("ls_up_dcvs_x1"), corners.lookup(["typ"])[0],
+                             [{"A": 0}, {"A": 1}])

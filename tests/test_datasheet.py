@@ -402,6 +402,23 @@ def test_kit_levelup_against_a_second_run(simulated):
     assert abs(second["tplh_ps"] - second["tphl_ps"]) > 0.1 * second["tplh_ps"]
 
 
+def test_toggle_judgement_against_a_hand_estimate(simulated, tmp_path):
+    # Y must come within 10% of its rail in half a period: half the ramp to the
+    # input's 50%, the delay, then about two thirds of the 20% to 80% slew
+    bench = simulated["bench"]
+    ramp = 83.3
+    worst = max(ramp / 2 + bench["tplh_ps"] + 0.667 * bench["slew_rise_10ff_ps"],
+                ramp / 2 + bench["tphl_ps"] + 0.667 * bench["slew_fall_10ff_ps"])
+    estimate = 1 / (2 * worst * 1e-12)
+
+    # a factor of 2 in the judged rate either way would flip one of these
+    run = runner()
+    cell = run.CELLS["sg13g2_LevelUp"]
+    netlist = run.kit_netlist(tmp_path, cell.name)
+    assert run.toggles(tmp_path, "typ", cell, netlist, 0.75 * estimate, 1)
+    assert not run.toggles(tmp_path, "typ", cell, netlist, 1.6 * estimate, 2)
+
+
 def test_load_energy_by_hand(simulated):
     # 40 fF more on Y takes 40 fF x VDD^2 more from VDD in each cycle
     iso = simulated["iso"]

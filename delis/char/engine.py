@@ -72,7 +72,11 @@ class Pool:
 
 def leakage(cell: Cell, corner: Corner, netlist: Path, order: list[str], folder: Path) -> dict[tuple, float]:
     deck, states = simulate.leakage_deck(cell, corner, netlist, order)
-    values = printed.figures(simulate.run(folder, deck))
+    return leakage_power(printed.figures(simulate.run(folder, deck)), cell, corner, states)
+
+
+def leakage_power(values: dict[str, float], cell: Cell, corner: Corner, states: list[dict]) -> dict[tuple, float]:
+    """Power from every source in each input state (W); a wrong output level fails."""
     out_level = corner.supply(cell.domains[cell.outputs[0]])
     result = {}
     for number, vector in enumerate(states):
