@@ -40,6 +40,19 @@ def kit_file(relative: str, name: str = KIT_NAME) -> Path:
     return path
 
 
+def spiceinit(folder: Path) -> Path:
+    """The kit's .spiceinit in a run folder, with one ngspice thread."""
+    text = kit_file("libs.tech/ngspice/.spiceinit").read_text()
+    path = Path(folder) / ".spiceinit"
+    path.write_text(text + "\nset num_threads=1\n")
+    return path
+
+
+def spice_env() -> dict:
+    """Environment of an ngspice run: the kit's paths for .spiceinit, one thread."""
+    return dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT_NAME, OMP_NUM_THREADS="1")
+
+
 # ---------------------------------------------------------------------------
 # Layers
 # ---------------------------------------------------------------------------

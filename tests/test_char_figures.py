@@ -2,9 +2,7 @@
 # test_char_figures.py    Energy and pin capacitance against second runs
 # ---------------------------------------------------------------------------
 
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -29,11 +27,9 @@ def models() -> Path:
 
 def ngspice(folder: Path, deck: str) -> str:
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.kit_file("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-    with open(folder / ".spiceinit", "a") as handle:
-        handle.write("\nset num_threads=1\n")
+    kit.spiceinit(folder)
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
+    env = kit.spice_env()
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
                             text=True, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:]

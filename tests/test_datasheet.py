@@ -4,7 +4,6 @@
 
 import importlib.util
 import math
-import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -364,13 +363,11 @@ meas tran ivddh avg i(vvddh) from=15n to=35n
 
 def second_run(folder):
     folder.mkdir()
-    root = kit.pdk_root()
     models = kit.kit_file("libs.tech/ngspice/models/cornerMOSlv.lib").parent
     spice = kit.kit_file("libs.ref/sg13g2_io/spice/sg13g2_io.spi")
     (folder / "second.cir").write_text(SECOND_RUN.format(models=models, spice=spice))
-    spiceinit = (root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    kit.spiceinit(folder)
+    env = kit.spice_env()
     result = subprocess.run(["ngspice", "-b", "second.cir"], cwd=folder, env=env,
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stdout[-2000:]

@@ -6,7 +6,6 @@
 import argparse
 import itertools
 import json
-import os
 import re
 import shlex
 import shutil
@@ -224,15 +223,14 @@ def timing_include(period, lead, stop, max_step):
 
 
 def prepare(folder, deck, corner, cell, netlist, timing=None):
-    root, models = kit.pdk_root(), kit.kit_file("libs.tech/ngspice/models/cornerMOSlv.lib").parent
+    models = kit.kit_file("libs.tech/ngspice/models/cornerMOSlv.lib").parent
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(BENCH / f"{deck}.cir", folder / f"{deck}.cir")
 
     # the kit's .spiceinit, with one thread per run
-    spiceinit = (root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    kit.spiceinit(folder)
 
     (folder / "corner.inc").write_text(corner_include(corner, models))
     (folder / "dut.inc").write_text(dut_include(cell, netlist))
@@ -246,7 +244,7 @@ FATAL = re.compile(r"^\s*(?:error\b|.*timestep too small|.*singular matrix|.*no 
 
 
 def simulate(folder, deck):
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = kit.spice_env()
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{deck}.cir"], cwd=folder, env=env,
                                 stdout=log, stderr=subprocess.STDOUT, check=False)

@@ -5,7 +5,6 @@
 
 import argparse
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -76,15 +75,14 @@ def prepare(out, corner, seed, deck, models, root, netlist=SCHEMATIC):
     folder.mkdir(parents=True)
     shutil.copy(BENCH / f"{deck}.cir", folder / f"{deck}.cir")
     # the kit's .spiceinit, with one thread per run
-    spiceinit = (root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    kit.spiceinit(folder)
     (folder / "corner.inc").write_text(corner_include(corner, seed, models, netlist))
     return folder
 
 
 def simulate(job):
     folder, deck, root = job
-    env = dict(os.environ, PDK_ROOT=str(root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = kit.spice_env()
     with open(folder / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", f"{deck}.cir"], cwd=folder, env=env,
                        stdout=log, stderr=subprocess.STDOUT, check=False)

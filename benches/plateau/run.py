@@ -126,8 +126,7 @@ def prepare(folder, deck, header, netlist, sizes, criterion):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(BENCH / deck, folder / deck)
-    spiceinit = kit.kit_file("libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    kit.spiceinit(folder)
     (_, pull, pull_length), (_, clamp, clamp_length) = sizes["mp1"], sizes["mp3"]
     (folder / "corner.inc").write_text("\n".join([
         f".include {Path(header).resolve()}",
@@ -138,7 +137,7 @@ def prepare(folder, deck, header, netlist, sizes, criterion):
 
 
 def simulate(folder, deck):
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = kit.spice_env()
     log = folder / "run.log"
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env,

@@ -2,7 +2,6 @@
 # simulate.py    ngspice decks and runs for characterisation
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import shutil
 import subprocess
@@ -173,10 +172,9 @@ def run(folder: Path, deck: str) -> str:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    spiceinit = kit.kit_file("libs.tech/ngspice/.spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    kit.spiceinit(folder)
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
+    env = kit.spice_env()
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                                 capture_output=True, text=True)
