@@ -119,23 +119,13 @@ def mismatch(rise, fall) -> float:
 # Energy
 # ---------------------------------------------------------------------------
 
-def _at(times, values, when):
-    for index in range(1, len(times)):
-        if times[index] >= when:
-            t0, t1 = times[index - 1], times[index]
-            if t1 == t0:
-                return values[index]
-            return values[index - 1] + (values[index] - values[index - 1]) * (when - t0) / (t1 - t0)
-    return values[-1]
-
-
 def charge(times, current, start, stop) -> float:
     """Integral of current over [start, stop], trapezoidal between time points."""
     _covers(times, start, stop)
-    points = [(start, _at(times, current, start))]
-    points += [(t, i) for t, i in zip(times, current) if start < t < stop]
-    points.append((stop, _at(times, current, stop)))
-    return sum((t1 - t0) * (i0 + i1) / 2 for (t0, i0), (t1, i1) in zip(points, points[1:]))
+    try:
+        return waveform.integral(times, current, start, stop)
+    except waveform.WaveformError as error:
+        raise BenchError(str(error)) from None
 
 
 def supply_energy(times, current, voltage, start, stop) -> float:

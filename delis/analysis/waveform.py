@@ -143,6 +143,8 @@ def value_at(time, values, at: float) -> float:
     at = _inside(time, at)
     for k in range(1, len(time)):
         if time[k] >= at:
+            if time[k] == time[k - 1]:
+                return values[k]
             fraction = (at - time[k - 1]) / (time[k] - time[k - 1])
             return values[k - 1] + fraction * (values[k] - values[k - 1])
     return values[-1]
