@@ -44,7 +44,7 @@ def kit_models():
         models = kit.kit_file("libs.tech/ngspice/models/cornerMOSlv.lib").parent
     except kit.KitError as error:
         sys.exit(f"run.py: {error}")
-    return kit.pdk_root(), models
+    return models
 
 
 # -----------------------------------------------------------------------------
@@ -67,21 +67,20 @@ def corner_include(corner, seed, models, netlist=SCHEMATIC):
     return "\n".join(lines) + "\n"
 
 
-def prepare(out, corner, seed, deck, models, root, netlist=SCHEMATIC):
+def prepare(out, corner, seed, deck, models, netlist=SCHEMATIC):
     name = corner if not seed else f"{corner}_seed{seed:02d}"
     folder = out / name / deck
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(BENCH / f"{deck}.cir", folder / f"{deck}.cir")
-    # the kit's .spiceinit, with one thread per run
     kit.spiceinit(folder)
     (folder / "corner.inc").write_text(corner_include(corner, seed, models, netlist))
     return folder
 
 
 def simulate(job):
-    folder, deck, root = job
+    folder, deck = job
     env = kit.spice_env()
     with open(folder / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", f"{deck}.cir"], cwd=folder, env=env,
@@ -218,7 +217,7 @@ def main():
     args = parser.parse_args()
     if shutil.which("ngspice") is None:
         sys.exit("run.py: ngspice not found")
-    root, models = kit_models()
+    models = kit_models()
     if not args.netlist.is_file():
         sys.exit(f"run.py: netlist not found: {args.netlist}")
     corners = args.corner or list(CORNERS)
@@ -232,7 +231,7 @@ def main():
             for seed in range(1, args.samples + 1):
                 for deck in DECKS:
                     jobs.append((corner, seed, deck))
-    folders = [(prepare(args.out, c, s, d, models, root, args.netlist), d, root) for c, s, d in jobs]
+    folders = [(prepare(args.out, c, s, d, models, args.netlist), d) for c, s, d in jobs]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         values = list(pool.map(simulate, folders))
     raw = {}
