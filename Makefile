@@ -6,14 +6,18 @@ SHELL   := /bin/bash
 VENV    ?= .venv
 STAMP   := $(VENV)/.installed
 PYTHON  ?= $(VENV)/bin/python
-DELIS   ?= $(VENV)/bin/delis
+DELIS   ?= $(PYTHON) -m delis.cli
 TOOLS   ?= build/tools
 KLAYOUT ?= klayout
-CELLS   ?= ls_up_dcvs_x1 iso_and_lv
+CELLS   ?= ls_up_dcvs_x1 ist_hv iso_and_lv
 OUT     ?= build
 CONFIG  ?= signoff/delis.toml
 CORNERS ?= typ slow
 JOBS    ?= $(shell nproc)
+
+# DELIS runs the package from the working tree rather than the venv's
+# editable install, so a planted fault in signoff's copy of the project is
+# built from the copy's own sources.
 
 # one line per step with its minutes
 define step
@@ -21,8 +25,9 @@ define step
 	echo "== $(1): $$(echo "scale=1; ($$(date +%s) - $$start) / 60" | bc) min"; exit $$status
 endef
 
-.PHONY: all venv build views extract char quiescent-deck check-template test signoff ci corners \
-	pending studies dcvs-sizing rail-drop eq6-plateau datasheet
+.PHONY: all venv build views extract char quiescent-deck check-template ist-check ist-order-check \
+	ist-glitch-check test signoff ci corners \
+	pending studies dcvs-sizing rail-drop eq6-plateau ist-thresholds datasheet
 
 all: build
 
@@ -62,7 +67,7 @@ views:
 	cp $(OUT)/verilog/*.v verilog/
 
 extract:
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 
 char: $(STAMP)
 	$(DELIS) char $(CELLS) $(addprefix --corner ,$(CORNERS)) --out $(OUT)/lib -j $(JOBS)
@@ -83,6 +88,16 @@ check-template:
 	  if [ $$status -ne 0 ]; then cat $(OUT)/template/$$cell.txt; exit 1; fi; \
 	done
 
+# The rows ist_order and ist_glitches are refused by signoff (signoff/pending),
+# so these runs of the same decks on the extracted ist_hv stand in for them.
+ist-check: ist-order-check ist-glitch-check
+
+ist-order-check: $(STAMP)
+	$(PYTHON) benches/ist_dc/run.py --corner typ --corner slow --check ist_order --runs $(OUT)/ist_check -j $(JOBS)
+
+ist-glitch-check: $(STAMP)
+	$(PYTHON) benches/ist_tran/run.py --corner typ --corner slow --check ist_glitches --runs $(OUT)/ist_check -j $(JOBS)
+
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
@@ -96,7 +111,7 @@ signoff:
 # Studies
 # ---------------------------------------------------------------------------
 
-studies: dcvs-sizing rail-drop eq6-plateau
+studies: dcvs-sizing rail-drop eq6-plateau ist-thresholds
 
 dcvs-sizing: $(STAMP)
 	$(PYTHON) benches/dcvs_sizing/run.py $(OUT)/dcvs_sizing
@@ -112,6 +127,10 @@ eq6-plateau: $(STAMP)
 	$(PYTHON) benches/plateau/run.py $(OUT)/extracted/ls_up_dcvs_x1.spice typ --out $(OUT)/plateau
 	$(PYTHON) benches/plateau/run.py $(OUT)/extracted/ls_up_dcvs_x1.spice slow --out $(OUT)/plateau
 
+# every corner of spec/corners.toml on the extracted ist_hv, and the hand calculation
+ist-thresholds: $(STAMP)
+	$(PYTHON) benches/ist_dc/run.py --runs $(OUT)/ist_dc -j $(JOBS) | tee $(OUT)/ist_thresholds.txt
+
 pending:
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 
@@ -126,6 +145,7 @@ ci:
 	$(call step,extract,$(MAKE) --no-print-directory extract)
 	$(call step,characterisation,$(MAKE) --no-print-directory char)
 	$(call step,template rules,$(MAKE) --no-print-directory check-template)
+	$(call step,ist_hv stand-in checks,$(MAKE) --no-print-directory ist-check)
 	$(call step,signoff run,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending
 

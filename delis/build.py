@@ -63,14 +63,19 @@ def _views(cell: cells.Cell, folder: Path):
     schematic = ROOT / "schematics" / f"{cell.name}.spice"
     cdl.write(schematic, cell.name, list(cell.ports), folder / "cdl" / f"{cell.name}.cdl")
 
-    if cell.kind == "row":
-        from delis.layout import draw
+    from delis.layout import draw
 
-        width = draw.region(component, "prBoundary.boundary").bbox().right * draw.DBU
+    boundary = draw.region(component, "prBoundary.boundary", recursive=False).bbox()
+    if cell.kind == "row":
+        width = boundary.right * draw.DBU
         row = frame["row"]
         lef.write(component.kdb_cell, folder / "lef" / f"{cell.name}.lef", macro_class="CORE",
                   size=(width, row["height"]), ports=list(cell.ports), site=row["site"],
                   abutment=("VDD", "VSS"))
+    elif cell.kind == "macro":
+        lef.write(component.kdb_cell, folder / "lef" / f"{cell.name}.lef", macro_class="BLOCK",
+                  size=(boundary.right * draw.DBU, boundary.top * draw.DBU), ports=list(cell.ports),
+                  inner=cell.inner)
     else:
         lef.write(component.kdb_cell, folder / "lef" / f"{cell.name}.lef", macro_class="BLOCK",
                   size=(frame.width, frame.height), ports=list(cell.ports))

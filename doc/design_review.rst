@@ -45,7 +45,7 @@ The findings below come from the design review of the plan, which looked for fai
      - high
      - The fault shrinks MP6 and MN6, which set the Schmitt window.
      - [[fault]] ist_order
-     - open (step 3)
+     - fixed; the fault runs in every signoff run of CI
    * - R6
      - The CI budget was estimated for 8 cores, while CI has 2.
      - high
@@ -175,7 +175,7 @@ A further review covered the inverse-Schmitt-trigger cells and the steps that ca
      - high
      - A stray pulse is an output crossing that no input crossing of Vth_L or Vth_H explains. The gated ripple is fixed and keeps the ramp monotonic, and the ripple tolerance is printed as a figure that gates nothing.
      - the glitch detector's tests with a plain inverter's recorded response, row ist_glitches
-     - open (steps 3 and 5)
+     - fixed for ist_hv; ls_up_ist_x1 open (step 5)
    * - G2
      - No single inverter on C meets the kit's falling output slew, because Y falls only as C rises and a wider inverter loads C. A 5 by 2.5 um inverter slowed the DCVS's slow tpHL from 2.4 ns to 3.7 ns.
      - high

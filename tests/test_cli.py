@@ -129,8 +129,11 @@ def test_python_api():
 
     shifter = cells.ls_up_dcvs(drive=1)
     gate = cells.iso_and_lv()
+    trigger = cells.ist_hv()
     assert shifter.name == "ls_up_dcvs_x1"
     assert gate.name == "iso_and_lv"
+    assert trigger.name == "ist_hv"
     assert shifter.dbbox().width() == pytest.approx(80.0)
+    assert sorted(port.name for port in trigger.ports) == ["A", "VDDH", "VSS", "Y"]
     with pytest.raises(ValueError, match="no drive 3"):
         cells.ls_up_dcvs(drive=3)

@@ -20,10 +20,36 @@ def read_wrdata(path, names: list[str]) -> dict[str, list[float]]:
     The first column is time, then one column per saved vector in the order
     of names.
     """
+    data = _table(path, len(names) + 1)
+    waves = {"time": data[0]}
+    waves.update({name: column for name, column in zip(names, data[1:])})
+    check(waves["time"], *[waves[name] for name in names])
+    return waves
+
+
+def read_sweep(path, names: list[str]) -> dict[str, list[float]]:
+    """Columns of a DC sweep written by wrdata with wr_singlescale, up or down.
+
+    The first column is the swept source, and it must move one way only.
+    """
+    data = _table(path, len(names) + 1)
+    sweep = data[0]
+    steps = [b - a for a, b in zip(sweep, sweep[1:])]
+    if len(sweep) < 3:
+        raise WaveformError(f"sweep {path} has {len(sweep)} points")
+    if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
+        raise WaveformError(f"sweep {path} does not move one way")
+    if any(math.isnan(v) or math.isinf(v) for column in data for v in column):
+        raise WaveformError(f"sweep {path} holds nan or inf")
+    waves = {"sweep": sweep}
+    waves.update({name: column for name, column in zip(names, data[1:])})
+    return waves
+
+
+def _table(path, columns: int) -> list[list[float]]:
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"waveform file missing: {path}")
-    columns = len(names) + 1
     data: list[list[float]] = [[] for _ in range(columns)]
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         words = line.split()
@@ -37,10 +63,7 @@ def read_wrdata(path, names: list[str]) -> dict[str, list[float]]:
             raise WaveformError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
         for column, value in zip(data, values):
             column.append(value)
-    waves = {"time": data[0]}
-    waves.update({name: column for name, column in zip(names, data[1:])})
-    check(waves["time"], *[waves[name] for name in names])
-    return waves
+    return data
 
 
 def read_columns(path) -> dict[str, list[float]]:

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 class Cell:
     name: str
     function: str
-    kind: str                      # "block" (pad pitch) or "row"
+    kind: str                      # "block" (pad pitch), "macro" (own size) or "row"
     ports: tuple[dict, ...]
     draw: str                      # module:function
     drive: int | None = None
@@ -18,6 +18,7 @@ class Cell:
     loads_pf: tuple[float, ...] = ()
     latch: dict = field(default_factory=dict)   # inner node: level as a function of the inputs
     enable: str | None = None                   # isolation enable pin
+    inner: tuple[str, ...] = ()                 # inner nets labelled for probing
 
     @property
     def inputs(self) -> list[str]:
@@ -44,6 +45,10 @@ SHIFTER_UP = (
     _port("A", "INPUT"), _port("Y", "OUTPUT"),
     _port("VDD", "INOUT", "POWER"), _port("VDDH", "INOUT", "POWER"), _port("VSS", "INOUT", "GROUND"),
 )
+INVERTER_HV = (
+    _port("A", "INPUT"), _port("Y", "OUTPUT"),
+    _port("VDDH", "INOUT", "POWER"), _port("VSS", "INOUT", "GROUND"),
+)
 ROW_AND = (
     _port("A", "INPUT"), _port("EN", "INPUT"), _port("Y", "OUTPUT"),
     _port("VDD", "INOUT", "POWER"), _port("VSS", "INOUT", "GROUND"),
@@ -58,6 +63,10 @@ CELLS = {
                           slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
                           loads_pf=(0.001, 0.005, 0.015, 0.04, 0.1),
                           latch={"C": "!A", "E": "!A", "D": "A"}),
+    "ist_hv": Cell("ist_hv", "!A", "macro", INVERTER_HV, "ist:ist_hv", None,
+                   {"A": "VDDH", "Y": "VDDH"},
+                   slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
+                   loads_pf=(0.001, 0.003, 0.008, 0.02, 0.05), inner=("S",)),
     "iso_and_lv": Cell("iso_and_lv", "A & EN", "row", ROW_AND, "isolation:iso_and_lv", None,
                        {"A": "VDD", "EN": "VDD", "Y": "VDD"},
                        slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
@@ -89,6 +98,12 @@ def ls_up_dcvs(drive: int = 1):
     from delis.cells.dcvs import ls_up_dcvs as draw
 
     return draw(drive)
+
+
+def ist_hv():
+    from delis.cells.ist import ist_hv as draw
+
+    return draw()
 
 
 def iso_and_lv():

@@ -20,6 +20,8 @@ GATE_METAL = (-0.75, -0.35, -0.43, -0.19)
 SOURCE_BAR = (-1.10, -0.84)
 DRAIN_GAP = 0.30               # drain bar starts this far above the Activ
 BAR_HEIGHT = 0.26
+BAR_END = 0.07                 # bar beyond its outer strips
+BAR_MIN = 0.67                 # shortest bar
 LEFT_REACH = 0.80              # gate pad side
 RIGHT_REACH = 0.30
 
@@ -94,6 +96,18 @@ class Placed:
     def drain_y(self) -> float:
         return self.local_y(self.size.finger + DRAIN_GAP + BAR_HEIGHT / 2)
 
+    def bar(self, terminal: str) -> tuple[float, float, float, float]:
+        """Metal1 bar of the 'source' or 'drain' strips as (x0, y0, x1, y1)."""
+        indices = self.sources if terminal == "source" else self.drains
+        left = min(self.strips[i][0] for i in indices) - BAR_END
+        right = max(max(self.strips[i][1] for i in indices) + BAR_END, left + BAR_MIN)
+        if terminal == "source":
+            y0, y1 = SOURCE_BAR
+        else:
+            y0, y1 = self.size.finger + DRAIN_GAP, self.size.finger + DRAIN_GAP + BAR_HEIGHT
+        low, high = sorted((self.local_y(y0), self.local_y(y1)))
+        return (self.x + left, low, self.x + right, high)
+
     @property
     def bottom(self) -> float:
         return min(self.local_y(SOURCE_BAR[0]), self.local_y(self.size.finger + DRAIN_GAP + BAR_HEIGHT))
@@ -147,14 +161,11 @@ def place(component, name: str, size: Size, x: float, y: float, flip: bool = Fal
     rect("Metal1", gx0, gy0, gx1, gy1)
 
     # source bar below the Activ, drain bar above it
-    for indices, (y0, y1) in (
-        (placed.sources, SOURCE_BAR),
-        (placed.drains, (finger + DRAIN_GAP, finger + DRAIN_GAP + BAR_HEIGHT)),
+    for terminal, indices, (y0, y1) in (
+        ("source", placed.sources, SOURCE_BAR),
+        ("drain", placed.drains, (finger + DRAIN_GAP, finger + DRAIN_GAP + BAR_HEIGHT)),
     ):
-        left = min(strips[i][0] for i in indices)
-        right = max(strips[i][1] for i in indices)
-        bar_left = left - 0.07
-        rect("Metal1", bar_left, y0, max(right + 0.07, bar_left + 0.67), y1)
+        draw.box(component, "Metal1", *placed.bar(terminal))
         for i in indices:
             s0, s1 = strips[i]
             if y0 < 0:

@@ -61,12 +61,12 @@ def outer_side(polygon: kdb.Polygon, edge: str) -> tuple[int, int, int]:
     return best
 
 
-def add(component, pin_order: list[str]):
+def add(component, pin_order: list[str], inner: tuple[str, ...] = ()):
     """One electrical port per pin shape, named as the pin, or NAME_1, NAME_2 ... for several shapes."""
     frame = draw.region(component, "prBoundary.boundary", recursive=False).bbox()
     if frame.empty():
         raise ValueError(f"{component.name} has no prBoundary")
-    pins = lef.pins_of(component.kdb_cell)
+    pins = lef.pins_of(component.kdb_cell, inner)
     missing = [name for name in pin_order if name not in pins]
     if missing:
         raise ValueError(f"{component.name}: no labelled pin shape for {', '.join(missing)}")

@@ -24,8 +24,11 @@ def _rects(region: kdb.Region, dbu: float) -> list[tuple[float, float, float, fl
     return sorted(rects, key=lambda r: (r[1], r[0]))
 
 
-def pins_of(cell: kdb.Cell) -> dict[str, dict[str, kdb.Region]]:
-    """Pin shapes by net and metal, from labels on the top cell's text layers."""
+def pins_of(cell: kdb.Cell, inner: tuple[str, ...] = ()) -> dict[str, dict[str, kdb.Region]]:
+    """Pin shapes by net and metal, from labels on the top cell's text layers.
+
+    Labels of inner nets (named for probing) carry no pin shape and are skipped.
+    """
     layout = cell.layout()
     pins: dict[str, dict[str, kdb.Region]] = {}
     for metal in kit.METALS:
@@ -35,7 +38,7 @@ def pins_of(cell: kdb.Cell) -> dict[str, dict[str, kdb.Region]]:
             continue
         shapes = (kdb.Region(cell.shapes(pin_index)) if pin_index is not None else kdb.Region()).merged()
         for text in cell.shapes(text_index).each():
-            if not text.is_text():
+            if not text.is_text() or text.text_string in inner:
                 continue
             point = text.text.trans.disp
             under = [p for p in shapes.each() if p.inside(kdb.Point(point.x, point.y))]
@@ -48,11 +51,12 @@ def pins_of(cell: kdb.Cell) -> dict[str, dict[str, kdb.Region]]:
 
 
 def write(cell: kdb.Cell, path, *, macro_class: str, size: tuple[float, float],
-          ports: list[dict], site: str | None = None, abutment: tuple[str, ...] = ()):
+          ports: list[dict], site: str | None = None, abutment: tuple[str, ...] = (),
+          inner: tuple[str, ...] = ()):
     """Write the abstract: pins from labels, OBS over every other metal."""
     layout = cell.layout()
     dbu = layout.dbu
-    pins = pins_of(cell)
+    pins = pins_of(cell, inner)
     names = [port["name"] for port in ports]
     missing = [name for name in names if name not in pins]
     extra = [name for name in pins if name not in names]
