@@ -18,6 +18,7 @@ of a pad-ring I/O bank. The cells built so far are listed below.
 cell           function                          input domain output domain frame
 ============== ================================= ============ ============= ===================================
 ls_up_dcvs_x1  Y = A, cascoded DCVS up-shifter   VDD          VDDH          pad-pitch block, 80 um by 15.12 um
+ist_hv         Y = !A, inverse Schmitt trigger   VDDH         VDDH          block, 8.75 um by 10.22 um
 iso_and_lv     Y = A & EN, isolation AND         VDD          VDD           row cell, 2.40 um by 3.78 um
 ============== ================================= ============ ============= ===================================
 
@@ -280,13 +281,111 @@ A high, EN low  94.8    550.4
 A high, EN high 121.3   993.8
 =============== ======= =======
 
-6. Timing tables
+6. ist_hv
+=========
+
+6.1 Design
+----------
+
+ist_hv is the inverse Schmitt trigger of "A Novel Low Delay High-Voltage Level
+Shifter with Transient Performance Insensitive to Parasitic Capacitance and
+Transfer Voltage Level" (section 3.1, Fig. 6) with twelve thick-oxide devices on
+VDDH. It is placed as a subcell in ls_up_ist_x1, where it takes C or D as its
+input. A six-device Schmitt trigger gives S, and S selects the threshold of a
+six-device inverter, so Y falls early (at Vth_L) on a rising input and rises
+early (at Vth_H) on a falling one. Its sizes and their reasons are given in
+doc/studies/ist_sizing.rst. The ports are listed below.
+
+==== ========= ====== ================================
+pin  direction domain use
+==== ========= ====== ================================
+A    input     VDDH   data in
+Y    output    VDDH   data out, Y = !A
+VDDH supply    VDDH   3.3 V I/O supply
+VSS  ground           ground
+==== ========= ====== ================================
+
+6.2 Thresholds and ripple tolerance
+-----------------------------------
+
+The thresholds of the extracted cell are listed below. They come from ``make
+ist-thresholds`` (benches/ist_dc/run.py, DC sweeps of A up and then down) and
+obey condition (11) of the paper at both corners. The other corners are given
+in the sizing study.
+
+============================= ======= =======
+figure                        typ     slow
+============================= ======= =======
+Vth_ST_L, S rises (V)         0.879   0.811
+Vth_L, Y falls (V)            1.220   1.141
+Vth_H, Y rises (V)            1.898   1.739
+Vth_ST_H, S falls (V)         2.283   2.069
+least gap of condition (11)   342 mV  331 mV
+============================= ======= =======
+
+While the Schmitt half holds, Y follows an inverter without hysteresis, so a
+ripple on a slow input that crosses the active threshold more than once is
+passed to Y. The ripple tolerance below is the largest peak-to-peak sine ripple
+on a 100 ns ramp, from a fixed list of amplitudes and in each of four phases,
+for which Y crosses 50% once per ramp. It was made by ``make ist-glitch-check``
+(benches/ist_tran/run.py, the ist_tran deck) and gates nothing. On the same run
+no stray output pulse was found on ramps of 1 ns to 100 ns, on ramps that stop
+at 45% and 55% of VDDH and turn back, or on ramps with a monotonic 50 mV ripple.
+
+=================== ======= =======
+ripple frequency    typ     slow
+=================== ======= =======
+100 MHz             150 mV  150 mV
+400 MHz             80 mV   80 mV
+1 GHz               100 mV  100 mV
+=================== ======= =======
+
+6.3 Switching figures
+---------------------
+
+The delays and the input capacitance below are read from the committed Liberty
+files (section 7). Delays run from 50% of A to 50% of Y, both of VDDH.
+
+================================= ======= =======
+figure                            typ     slow
+================================= ======= =======
+tpLH at 50 ps, 3 fF (ps)          115     177
+tpHL at 50 ps, 3 fF (ps)          80      119
+tpLH at 50 ps, 10 fF (ps)         200     314
+tpHL at 50 ps, 10 fF (ps)         137     216
+tpLH at 1 ns, 1 fF (ps)           129     219
+tpHL at 1 ns, 1 fF (ps)           25      129
+input capacitance of A (fF)       12.8    12.5
+================================= ======= =======
+
+Because the cell switches away from mid-rail, its delay from 50% of a slow input
+is short and can be negative. At 1 ns and typ, A crosses Vth_L about 0.22 ns
+before it reaches 50%, so tpHL is only 25 ps. No point of the committed tables
+is negative, and the Liberty format would hold one. A first, wider sizing of
+the cell gave -27 ps there.
+
+6.4 Static current
+------------------
+
+The current drawn from VDDH at DC, from the quiescent bench on the extracted
+cell (``signoff sim signoff/delis.toml quiescent --corner typ`` and ``--corner
+slow``), is listed below in pA.
+
+=========== ======= =======
+input state typ     slow
+=========== ======= =======
+A low       0.26    36
+A high      0.29    70
+=========== ======= =======
+
+7. Timing tables
 ================
 
 The Liberty files in lib/ hold the characterised tables of each cell at both
 corners (delis_typ_1p20V_3p30V_25C.lib and delis_slow_1p08V_3p00V_125C.lib,
 written by ``make char``). Delay and slew are 5 by 5 tables over input slews of
-10 ps to 1 ns and loads of 1 fF to 100 fF (80 fF for iso_and_lv), with the same
+10 ps to 1 ns and loads of 1 fF to 100 fF (80 fF for iso_and_lv and 50 fF for
+ist_hv), with the same
 thresholds as this datasheet. Every edge of the tables starts from the DC state
 that the input before it sets. signoff's arcs check simulates the same netlists
 again and holds the tables to 5% or 2 ps.
@@ -316,7 +415,7 @@ rising and 538 fJ falling at typ, which with the load's C V^2 of 109 fJ makes
 settle within a bit, the Liberty gives 3.6 fJ rising and 9.1 fJ falling at typ,
 which with C V^2 of 14.4 fJ makes 27.1 fJ, as on the bench.
 
-7. Area
+8. Area
 =======
 
 Each cell's drawn device region is the box around its diffusion, poly and well
@@ -331,6 +430,9 @@ ls_up_dcvs_x1  80.00 by 15.12 (pad pitch)   40.54 by 11.91, 483 um2
 iso_and_lv     2.40 by 3.78 (5 sites)       2.88 by 4.32, 12.4 um2
 sg13g2_LevelUp                              4.75 by 20.04, 95.2 um2
 ============== ============================ =============================
+
+ist_hv is a block of its own size, 8.75 um by 10.22 um (89.4 um2, from
+lef/ist_hv.lef), and was not in that run.
 
 The device region of iso_and_lv is larger than its frame, because its well and
 its tap diffusion run across the cell edges into the rows it shares with its

@@ -193,7 +193,7 @@ A further review covered the inverse-Schmitt-trigger cells and the steps that ca
      - medium
      - The input-range gap uses C's floor with its own pull-up on, and is also printed at cross_low and cross_low_cold, with 30 mismatch samples there.
      - row ist_input_range, the sizing bench at cross_low and cross_low_cold
-     - open (steps 3 and 4)
+     - ist_hv holds Vth_L at 1.348 V at cross_low and 1.362 V at cross_low_cold (make ist-thresholds); ist_input_range open (step 4)
    * - G5
      - With eight lead-in bits from the DC state, the first measured PRBS7 edge is the extreme one, because E and F remember longer than eight bits.
      - medium

@@ -2,8 +2,9 @@
 # test_template_drc.py    Cases of rules/template.drc
 # ---------------------------------------------------------------------------
 
-# KLayout takes about two seconds to start, so one module fixture runs every
-# case at once and each test reads its own run.
+# KLayout takes about four seconds to start, so one module fixture runs every
+# case through tests/cases/template_cases.rb, two KLayout processes in all, and
+# each test reads its own run. One test runs the deck from the command line.
 
 from __future__ import annotations
 
@@ -24,6 +25,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 from cases import well_cases  # noqa: E402
 
 DECK = ROOT / "rules" / "template.drc"
+DRIVER = ROOT / "tests" / "cases" / "template_cases.rb"
 KLAYOUT = os.environ.get("KLAYOUT") or shutil.which("klayout") or "klayout"
 
 RULES = ["NW.b1", "NBL.c", "NBL.d", "WELL.tie_none", "WELL.tie_multiple", "LABEL.none"]
@@ -75,12 +77,42 @@ class Run:
         return {r for r, n in self.counts.items() if n > 0}
 
 
-def _run(gds: Path | str, report: Path, *extra: str) -> Run:
-    cmd = [KLAYOUT, "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}", *extra]
+def _counts(out: str) -> dict:
+    return {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\S+): (\d+) violations?$", out, re.M)}
+
+
+def _run(gds: Path | str, report: Path, topcell: str = "") -> Run:
+    """The deck from the command line, as make check-template runs it."""
+    cmd = [KLAYOUT, "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}"]
+    if topcell:
+        cmd += ["-rd", f"topcell={topcell}"]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
-    counts = {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\S+): (\d+) violations?$", out, re.M)}
-    return Run(p.returncode, out, report, counts)
+    return Run(p.returncode, out, report, _counts(out))
+
+
+def _run_all(jobs: dict, folder: Path) -> dict[str, Run]:
+    """Every case through the driver, the jobs split over two KLayout processes."""
+    names = list(jobs)
+    halves = [names[0::2], names[1::2]]
+
+    def batch(number, chunk):
+        table = folder / f"jobs_{number}.tsv"
+        table.write_text("".join(f"{name}\t{jobs[name][0]}\t{jobs[name][1]}\t{jobs[name][2]}\n"
+                                 for name in chunk))
+        cmd = [KLAYOUT, "-b", "-r", str(DRIVER), "-rd", f"deck={DECK}", "-rd", f"jobs={table}"]
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
+        assert p.returncode == 0, p.stdout + p.stderr
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        list(ex.map(batch, range(2), halves))
+
+    runs = {}
+    for name, (_, report, _) in jobs.items():
+        out = Path(f"{report}.out").read_text()
+        code = int(Path(f"{report}.rc").read_text())
+        runs[name] = Run(code, out, report, _counts(out))
+    return runs
 
 
 def _rdb_counts(path: Path) -> dict:
@@ -97,7 +129,7 @@ def runs(tmp_path_factory) -> dict[str, Run]:
     jobs = {}
     for name in EXPECT:
         gds = well_cases.write_case(name, d)
-        jobs[name] = (gds, d / f"{name}.lyrdb")
+        jobs[name] = (gds, d / f"{name}.lyrdb", "")
     # inputs that must make the check fail to run
     garbled = d / "garbled.gds"
     garbled.write_bytes(b"this is not a GDS file\n" * 20)
@@ -105,16 +137,18 @@ def runs(tmp_path_factory) -> dict[str, Run]:
     truncated.write_bytes(well_cases.write_case("nw_b1_pass", d / "t").read_bytes()[:150])
     two_tops = well_cases.write_case("two_top_cells", d)
     ok = well_cases.write_case("nw_b1_pass", d / "ok")
-    jobs["missing_input"] = (d / "does_not_exist.gds", d / "missing.lyrdb")
-    jobs["garbled_input"] = (garbled, d / "garbled.lyrdb")
-    jobs["truncated_input"] = (truncated, d / "truncated.lyrdb")
-    jobs["two_top_cells_no_topcell"] = (two_tops, d / "two_tops.lyrdb")
-    jobs["two_top_cells_with_topcell"] = (two_tops, d / "two_tops_ok.lyrdb", "-rd", "topcell=TOP")
-    jobs["absent_topcell"] = (ok, d / "absent_top.lyrdb", "-rd", "topcell=NO_SUCH_CELL")
-    jobs["given_topcell"] = (ok, d / "given_top.lyrdb", "-rd", "topcell=TOP")
-    with ThreadPoolExecutor(max_workers=max(2, os.cpu_count() or 2)) as ex:
-        futs = {k: ex.submit(_run, *v) for k, v in jobs.items()}
-        return {k: f.result() for k, f in futs.items()}
+    jobs["missing_input"] = (d / "does_not_exist.gds", d / "missing.lyrdb", "")
+    jobs["garbled_input"] = (garbled, d / "garbled.lyrdb", "")
+    jobs["truncated_input"] = (truncated, d / "truncated.lyrdb", "")
+    jobs["two_top_cells_no_topcell"] = (two_tops, d / "two_tops.lyrdb", "")
+    jobs["two_top_cells_with_topcell"] = (two_tops, d / "two_tops_ok.lyrdb", "TOP")
+    jobs["absent_topcell"] = (ok, d / "absent_top.lyrdb", "NO_SUCH_CELL")
+    jobs["given_topcell"] = (ok, d / "given_top.lyrdb", "TOP")
+    runs = _run_all(jobs, d)
+    # the command line, for a violation and for an input that can't be read
+    runs["command_line_fail"] = _run(jobs["nw_b1_fail"][0], d / "command_line_fail.lyrdb")
+    runs["command_line_missing"] = _run(d / "does_not_exist.gds", d / "command_line_missing.lyrdb")
+    return runs
 
 
 @pytest.mark.parametrize("name", list(EXPECT))
@@ -167,3 +201,13 @@ def test_rule_values_named_at_top():
     src = DECK.read_text()
     for name, value in (("NW_b1", "1.80"), ("NBL_c", "3.20"), ("NBL_d", "2.20")):
         assert len(re.findall(rf"^{name}\s*=\s*{re.escape(value)}\b", src, re.M)) == 1
+
+
+@pytest.mark.parametrize("name, case", [("command_line_fail", "nw_b1_fail"),
+                                        ("command_line_missing", "missing_input")])
+def test_command_line_run_matches_the_driver(runs, name, case):
+    direct, driven = runs[name], runs[case]
+    assert direct.rc == driven.rc
+    assert direct.counts == driven.counts
+    assert direct.out.replace(str(direct.report), "REPORT").splitlines()[-1] == \
+        driven.out.replace(str(driven.report), "REPORT").splitlines()[-1]

@@ -9,6 +9,7 @@ The library holds the cells below. The other cells of the plan are listed as unb
 | cell | function | input domain | output domain | frame |
 |---|---|---|---|---|
 | ls_up_dcvs_x1 | Y = A, cascoded DCVS up-shifter | VDD | VDDH | pad-pitch block, 80 um by 15.12 um |
+| ist_hv | Y = !A, inverse Schmitt trigger, placed as a subcell | VDDH | VDDH | block of its own size, 8.75 um by 10.22 um |
 | iso_and_lv | Y = A & EN, isolation AND | VDD | VDD | row cell on CoreSite, 2.40 um by 3.78 um |
 
 Liberty files at typ and slow are in lib/, and doc/datasheet.rst gives the cells' figures beside the kit's sg13g2_LevelUp. The pad-pitch width is the SIZE of sg13g2_IOPadAnalog in the kit's sg13g2_io LEF, read at build time. The shared frame (rails, straps, pin tracks, wells) is fixed in spec/template.toml.
@@ -18,7 +19,8 @@ Liberty files at typ and slow are in lib/, and doc/datasheet.rst gives the cells
 On a fresh clone, two commands do all the set-up and the work:
 
     make build      # every cell that exists, into build/
-    make ci         # unit tests, build, extraction, characterisation, template rules, signoff run
+    make ci         # unit tests, build, extraction, characterisation, template rules,
+                    # ist_hv stand-in checks, signoff run
 
 Both first make the Python venv (.venv, Python 3.12) with `make venv`. It installs the package with uv and compiled bytecode, and ihp-gdsfactory with --no-deps, and a stamp file (.venv/.installed) makes a second call cost nothing. If ihp-gdsfactory can't be imported, the layer map is read from the kit's sg13g2.lyp instead.
 
@@ -36,6 +38,8 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/delis.toml` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make ci` prints at the end.
 
+signoff's faults check applies each planted fault of tests/faults to a copy of the project, rebuilds it, and requires a check that passes here to fail there. tests/faults/ist_order.patch, a deliberate test bug, shrinks MP6 and MN6 of ist_hv, and must fail both the row ist_order_mismatch and `make ist-order-check`.
+
 ## 3. Commands
 
 Every command fails with a one-line error and a non-zero exit on an unknown cell, a missing `PDK_ROOT` or kit, or a garbled input, and writes nothing partial.
@@ -47,7 +51,8 @@ Every command fails with a one-line error and a non-zero exit on an unknown cell
 | `make char` | `delis char` of every cell at typ and slow into build/lib |
 | `make views` | copies build/lib into lib/, rebuilds, and copies the LEF and Verilog into lef/ and verilog/, which are committed |
 | `make check-template` | runs rules/template.drc (well gaps by supply) on every built cell |
-| `make dcvs-sizing`, `make rail-drop`, `make eq6-plateau` | the studies of doc/studies/ |
+| `make dcvs-sizing`, `make rail-drop`, `make eq6-plateau`, `make ist-thresholds` | the studies of doc/studies/ (`ist-thresholds` gives the four thresholds of the extracted ist_hv at every corner and the hand calculation) |
+| `make ist-check` | the ist_dc and ist_tran decks on the extracted ist_hv at typ and slow against the rows ist_order and ist_glitches, which signoff refuses to run (signoff/pending) |
 | `make datasheet` | the figures of doc/datasheet.rst from the extracted netlists and the kit's sg13g2_LevelUp, into build/datasheet |
 | `make quiescent-deck` | writes benches/quiescent/quiescent.sp from the cell table |
 | `delis bank`, `delis jitter`, `make corners` | not built yet (signoff/pending) |
@@ -61,6 +66,7 @@ From Python, the cells are gdsfactory Components with one electrical port per pi
     from delis import cells
     shifter = cells.ls_up_dcvs(drive=1)
     gate = cells.iso_and_lv()
+    trigger = cells.ist_hv()
     shifter.ports["A"]
 
 ## 4. Repository
@@ -72,9 +78,9 @@ The folders follow the flow from drawing to sign-off.
 | delis/ | the package: cli.py, template.py, kit.py, layout/, cells/, views/, char/, analysis/ |
 | schematics/ | SPICE schematics, one per cell, never derived from the layout |
 | spec/ | template.toml, corners.toml |
-| benches/ | ngspice decks and runners: quiescent and plateau (signoff's benches), datasheet, dcvs_sizing, rail_drop |
+| benches/ | ngspice decks and runners: quiescent, plateau, ist_dc and ist_tran (signoff's benches), datasheet, dcvs_sizing, rail_drop |
 | rules/ | template.drc (KLayout) |
 | signoff/ | delis.toml, delis.limits.toml (locked copy), pending |
 | lib/, lef/, verilog/ | committed views |
-| doc/ | datasheet.rst, design_review.rst, studies/ (dcvs_sizing, rail_drop, eq6_plateau) |
-| tests/ | unit tests, tests/cases (made here), tests/fixtures (taken from elsewhere) |
+| doc/ | datasheet.rst, design_review.rst, studies/ (dcvs_sizing, rail_drop, eq6_plateau, ist_sizing) |
+| tests/ | unit tests, tests/cases (made here), tests/fixtures (taken from elsewhere), tests/faults (planted test bugs) |
