@@ -9,7 +9,7 @@ PYTHON  ?= $(VENV)/bin/python
 DELIS   ?= $(PYTHON) -m delis.cli
 TOOLS   ?= build/tools
 KLAYOUT ?= klayout
-CELLS   ?= ls_up_dcvs_x1 ist_hv iso_and_lv
+CELLS   ?= ls_up_dcvs_x1 ls_up_ist_x1 ist_hv iso_and_lv
 OUT     ?= build
 CONFIG  ?= signoff/delis.toml
 CORNERS ?= typ slow
@@ -27,7 +27,7 @@ endef
 
 .PHONY: all venv build views extract char quiescent-deck check-template ist-check ist-order-check \
 	ist-glitch-check test signoff ci corners \
-	pending studies dcvs-sizing rail-drop eq6-plateau ist-thresholds datasheet
+	pending studies dcvs-sizing rail-drop eq6-plateau ist-thresholds ist-range ist-core-sizing datasheet
 
 all: build
 
@@ -88,10 +88,11 @@ check-template:
 	  if [ $$status -ne 0 ]; then cat $(OUT)/template/$$cell.txt; exit 1; fi; \
 	done
 
-# The rows ist_order and ist_glitches are refused by signoff (signoff/pending),
-# so these runs of the same decks on the extracted ist_hv stand in for them.
-ist-check: ist-order-check ist-glitch-check
+# The row ist_glitches is refused by signoff (signoff/pending), so this run of
+# the same deck on the extracted ist_hv stands in for it.
+ist-check: ist-glitch-check
 
+# the threshold order alone, at typ and slow against the row ist_order
 ist-order-check: $(STAMP)
 	$(PYTHON) benches/ist_dc/run.py --corner typ --corner slow --check ist_order --runs $(OUT)/ist_check -j $(JOBS)
 
@@ -111,7 +112,7 @@ signoff:
 # Studies
 # ---------------------------------------------------------------------------
 
-studies: dcvs-sizing rail-drop eq6-plateau ist-thresholds
+studies: dcvs-sizing rail-drop eq6-plateau ist-thresholds ist-range ist-core-sizing
 
 dcvs-sizing: $(STAMP)
 	$(PYTHON) benches/dcvs_sizing/run.py $(OUT)/dcvs_sizing
@@ -131,6 +132,16 @@ eq6-plateau: $(STAMP)
 ist-thresholds: $(STAMP)
 	$(PYTHON) benches/ist_dc/run.py --runs $(OUT)/ist_dc -j $(JOBS) | tee $(OUT)/ist_thresholds.txt
 
+# input range of the extracted ls_up_ist_x1, with 30 mismatch samples at the cross corners
+ist-range: $(STAMP)
+	$(PYTHON) benches/ist_dc/run.py --range --runs $(OUT)/ist_range -j $(JOBS) | tee $(OUT)/ist_range.txt
+
+# core and output stage variants on the schematic, and both up-shifters over mismatch
+ist-core-sizing: $(STAMP)
+	$(PYTHON) benches/ist_core_sizing/run.py $(OUT)/ist_core_sizing -j $(JOBS) | tee $(OUT)/ist_core_sizing.txt
+	$(PYTHON) benches/ist_core_sizing/run.py --mismatch $(OUT)/ist_core_mismatch -j $(JOBS) \
+	  | tee $(OUT)/ist_core_mismatch.txt
+
 pending:
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 
@@ -145,7 +156,7 @@ ci:
 	$(call step,extract,$(MAKE) --no-print-directory extract)
 	$(call step,characterisation,$(MAKE) --no-print-directory char)
 	$(call step,template rules,$(MAKE) --no-print-directory check-template)
-	$(call step,ist_hv stand-in checks,$(MAKE) --no-print-directory ist-check)
+	$(call step,ist_hv glitch check,$(MAKE) --no-print-directory ist-check)
 	$(call step,signoff run,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending
 

@@ -126,6 +126,7 @@ def load(path: Path = TEMPLATE, lef: Path | None = None) -> Template:
         "supply": ("rail_layer", "rail_width", "strap_layers", "strap_width", "via_pitch",
                    "vddh_layer", "vddh_width", "vddh_y"),
         "wells": ("nwell_gap_um", "nbulay_gap_um", "nbulay_nwell_um", "latchup_um", "tie"),
+        "bank": ("rate_mbps",),
     }.items():
         missing = [key for key in keys if key not in values.get(section, {})]
         if missing:

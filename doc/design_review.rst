@@ -21,13 +21,13 @@ The findings below come from the design review of the plan, which looked for fai
      - high
      - The buffer fed from one side drives the pull-up of the other side, which keeps the sense of the cross-coupling.
      - logic and arcs of ls_up_ist_x1, a test that E and F reach both levels
-     - open (step 4)
+     - fixed; tests/test_shifters.py runs the schematic and finds E and F at both levels
    * - R2
      - With MP1 fully on, E cannot fall below a floor set by MP3 against MP1, above the threshold of any inverter on VDDH, so an IST fed from E never flips while VDDH draws 0.22 mA.
      - high
      - The IST takes its input from C and D. Its falling threshold must lie above their floor, both shifters share one core size, and the quiescent row catches a static path.
      - spec rows ist_input_range and quiescent
-     - quiescent row in force; ist_input_range open (step 4)
+     - fixed; the floor of C with MP1 fully on is 0.075 V at typ and 0.198 V at cross_low in the sizing study, and ist_input_range passes
    * - R3
      - E and F fall slowly (body effect of MP3 and MP4) and stay well above Vthp within a bit, so an IST sized for a full swing never re-arms.
      - high
@@ -153,7 +153,7 @@ The first two cells were rebuilt from a clean clone, signed off and used as a ne
      - medium
      - One output stage for both up-shifters, sized as a library x1 output with slews no worse than the kit's cell at 10 fF and 50 fF, typ and slow.
      - datasheet slew rows, arcs of both up-shifters
-     - open (step 4)
+     - fixed; one three-inverter stage from C in both up-shifters, datasheet slew rows
 
 4. Review of the IST steps
 --------------------------
@@ -181,7 +181,7 @@ A further review covered the inverse-Schmitt-trigger cells and the steps that ca
      - high
      - A small inverter on C followed by larger stages, with the load on C and D kept as it is.
      - datasheet slew rows, arcs of both up-shifters, the sizing bench at slow
-     - open (step 4)
+     - fixed; three inverters from C give 58/54 ps at 10 fF and 165/129 ps at 50 fF at typ on the schematic (doc/studies/ist_core_sizing.rst)
    * - G3
      - After a short input pulse, the VDDH current read at one time point with trapezoidal integration swings by about 0.57 uA between points, so most good runs would fail a 100 nA check.
      - medium
@@ -193,7 +193,7 @@ A further review covered the inverse-Schmitt-trigger cells and the steps that ca
      - medium
      - The input-range gap uses C's floor with its own pull-up on, and is also printed at cross_low and cross_low_cold, with 30 mismatch samples there.
      - row ist_input_range, the sizing bench at cross_low and cross_low_cold
-     - ist_hv holds Vth_L at 1.348 V at cross_low and 1.362 V at cross_low_cold (make ist-thresholds); ist_input_range open (step 4)
+     - fixed; the input-range gap uses the floor with C's own pull-up on, at typ and slow in signoff and at cross_low and cross_low_cold with 30 mismatch samples in make ist-range
    * - G5
      - With eight lead-in bits from the DC state, the first measured PRBS7 edge is the extreme one, because E and F remember longer than eight bits.
      - medium
@@ -205,6 +205,6 @@ A further review covered the inverse-Schmitt-trigger cells and the steps that ca
      - medium
      - ls_up_ist_x1 chooses its own core sizes for speed, balance, the floor rule and the IST's input load.
      - row ist_input_range at every corner, compare rows, quiescent row
-     - open (step 4)
+     - fixed; ls_up_ist_x1 has its own core (MN1 8 um, MN3 12 um, MP1 1 um), doc/studies/ist_core_sizing.rst; the compare rows come in step 5
 
 The reviewer also reported what held: ls_up_ist_x1 crossed exactly twice on a rippled ramp of A in every phase tried, no edge was lost at 200 Mb/s at slow, and a 5 ps PRBS step agreed with a 1 ps step within 0.3 ps. These are the reviewer's figures and are run again by the project's benches in steps 4 and 5.

@@ -135,5 +135,10 @@ def test_python_api():
     assert trigger.name == "ist_hv"
     assert shifter.dbbox().width() == pytest.approx(80.0)
     assert sorted(port.name for port in trigger.ports) == ["A", "VDDH", "VSS", "Y"]
+    buffered = cells.ls_up_ist(drive=1)
+    assert buffered.name == "ls_up_ist_x1"
+    assert buffered.dbbox().width() == pytest.approx(80.0)
+    with pytest.raises(ValueError, match="x4 drive of ls_up_ist comes with release 2"):
+        cells.ls_up_ist(drive=4)
     with pytest.raises(ValueError, match="no drive 3"):
         cells.ls_up_dcvs(drive=3)

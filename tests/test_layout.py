@@ -90,3 +90,10 @@ def test_lone_channel_point_gets_no_metal3():
     router.connect("N", {"low": [(0.0, 2.0)], "high": [(0.0, 4.0)]}, feeds=[(0.0, "low", "high")])
     assert draw.region(router.component, "Metal3").is_empty()
     assert not draw.region(router.component, "Metal2").is_empty()
+
+
+def test_reserved_stretch_is_passed_over():
+    router = route.Router(component("reserved"), {"mid": [1.0, 1.5]})
+    router.reserve("X1", 1.0, 5.0, 10.0)
+    assert router.track("A", router.channels["mid"], 0.0, 6.0) == 1.5
+    assert router.track("B", router.channels["mid"], 0.0, 4.0) == 1.0

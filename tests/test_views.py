@@ -98,6 +98,16 @@ def test_cdl_devices(tmp_path):
     assert "MM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u" in text
 
 
+def test_cdl_keeps_subcell_calls(tmp_path):
+    schematic = tmp_path / "cell.spice"
+    schematic.write_text("* cell\n.subckt cell A Y VSS\nXM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                         "XIN A Y VSS inner\n.ends\n")
+    cdl.write(schematic, "cell", PORTS, tmp_path / "c.cdl")
+    text = (tmp_path / "c.cdl").read_text()
+    assert "MM1 Y A VSS VSS sg13_lv_nmos" in text
+    assert "XIN A Y VSS inner" in text
+
+
 def test_cdl_missing_subckt_fails(tmp_path):
     schematic = tmp_path / "cell.spice"
     schematic.write_text("* nothing\n")

@@ -9,7 +9,7 @@ module ls_up_dcvs_x1 (Y, A);
   buf (Y, A);
 
   specify
-    (A => Y) = (0.4233, 1.6263);
+    (A => Y) = (0.5606, 1.9121);
   endspecify
 endmodule
 `endcelldefine

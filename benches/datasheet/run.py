@@ -81,6 +81,10 @@ CELLS = {
         "ls_up_dcvs_x1", "a y vdd vddh vss", "vddh", ("vdd", "vddh"), SHIFTER_STATES,
         {0: {"c": "{vddh}", "e": "{vddh}", "d": "0", "f": "0.9"},
          1: {"c": "0", "e": "0.9", "d": "{vddh}", "f": "{vddh}"}}),
+    "ls_up_ist_x1": Cell(
+        "ls_up_ist_x1", "a y vdd vddh vss", "vddh", ("vdd", "vddh"), SHIFTER_STATES,
+        {0: {"c": "{vddh}", "e": "{vddh}", "d": "0", "f": "0.9", "vg": "0", "vh": "{vddh}"},
+         1: {"c": "0", "e": "0.9", "d": "{vddh}", "f": "{vddh}", "vg": "{vddh}", "vh": "0"}}),
     "sg13g2_LevelUp": Cell(
         "sg13g2_LevelUp", "a vddh y vdd vss", "vddh", ("vdd", "vddh"), SHIFTER_STATES,
         {0: {"net3": "0", "net4": "{vddh}"},

@@ -4,7 +4,9 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import importlib.util
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +14,7 @@ BENCH = Path(__file__).resolve().parent
 REPO = BENCH.parent.parent
 sys.path.insert(0, str(REPO))
 
+from delis import kit, template  # noqa: E402
 from delis.analysis import limits, thresholds  # noqa: E402
 from delis.analysis.waveform import read_sweep  # noqa: E402
 from delis.cells.ist import SIZES  # noqa: E402
@@ -20,6 +23,8 @@ from delis.char.simulate import header, run  # noqa: E402
 
 CELL = "ist_hv"
 DECK = BENCH / "ist_dc.sp"
+SHIFTER = "ls_up_ist_x1"
+RANGE_CORNERS = ("typ", "slow", "cross_low", "cross_low_cold")
 
 # devices of the hand calculation, swept at |Vds| = VDDH/2 where an inverter
 # crosses its threshold; W/L 1/0.45 um, fitted from 0.8 V of gate drive up
@@ -86,10 +91,88 @@ def by_hand(corner, folder: Path) -> thresholds.Thresholds:
     return thresholds.by_hand(SIZES, corner.vddh, nmos, pmos)
 
 
+def command_bench():
+    spec = importlib.util.spec_from_file_location("ist_dc_bench", BENCH / "bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def sample_count(name: str) -> int:
+    """Mismatch samples of a corner in spec/corners.toml, none where it gives no count."""
+    entries = tomllib.loads(corner_table.CORNERS.read_text()).get("corner", [])
+    return next((int(entry.get("samples", 0)) for entry in entries if entry.get("name") == name), 0)
+
+
 def table_row(name: str, found: thresholds.Thresholds) -> str:
     values = (found.schmitt_low, found.low, found.high, found.schmitt_high)
     return f"{name:<16}" + "".join(f"{v:>9.3f}" for v in values) + f"{found.margin * 1e3:>10.0f}"
 
+
+# ---------------------------------------------------------------------------
+# Input range of ls_up_ist_x1
+# ---------------------------------------------------------------------------
+
+def range_row(name: str, found: thresholds.Thresholds, levels: dict, gaps) -> str:
+    values = (found.schmitt_low, found.low, found.high, found.schmitt_high,
+              levels["c_low"], levels["c_high"], levels["floor_c"], levels["floor_d"])
+    return (f"{name:<24}" + "".join(f"{v:>9.3f}" for v in values)
+            + f"{found.margin * 1e3:>8.0f}{gaps.margin * 1e3:>8.0f}")
+
+
+def input_ranges(args) -> int:
+    """Levels, floors and range margin beside the thresholds, with mismatch where a corner asks for it."""
+    bench = command_bench()
+    try:
+        chosen = corner_table.lookup(args.corner or list(RANGE_CORNERS))
+        for netlist in (args.netlist, args.cell_netlist):
+            if not netlist.is_file():
+                raise thresholds.ThresholdError(f"netlist missing: {netlist}")
+        jobs = [(corner, None) for corner in chosen]
+        jobs += [(corner, seed) for corner in chosen for seed in range(1, sample_count(corner.name) + 1)]
+
+        def measured_range(job):
+            corner, seed = job
+            folder = args.runs / "range" / corner.name / ("nominal" if seed is None else f"seed_{seed}")
+            return bench.measure(bench.prelude(corner, seed), args.cell_netlist, args.netlist,
+                                 corner.vdd, corner.vddh, folder)
+
+        with ThreadPoolExecutor(args.jobs) as pool:
+            futures = {job: pool.submit(measured_range, job) for job in jobs}
+            try:
+                results = {job: future.result() for job, future in futures.items()}
+            except Exception:
+                for future in futures.values():
+                    future.cancel()
+                raise
+    except (ValueError, RuntimeError, OSError, kit.KitError, template.TemplateError) as error:
+        print(f"ist_dc: {error}", file=sys.stderr)
+        return 1
+
+    def shown(path):
+        return path.relative_to(REPO) if path.is_relative_to(REPO) else path
+
+    print(f"# {shown(args.cell_netlist)} with {shown(args.netlist)}")
+    print(f"{'corner':<24}{'Vth_ST_L':>9}{'Vth_L':>9}{'Vth_H':>9}{'Vth_ST_H':>9}"
+          f"{'C_low':>9}{'C_high':>9}{'floor_C':>9}{'floor_D':>9}{'order':>8}{'range':>8}")
+    summaries = []
+    for corner in chosen:
+        print(range_row(corner.name, *results[(corner, None)]))
+        sampled = [(seed, result) for (owner, seed), result in results.items() if owner == corner and seed]
+        if not sampled:
+            continue
+        seed, worst = min(sampled, key=lambda item: item[1][2].margin)
+        print(range_row(f"{corner.name} seed {seed}", *worst))
+        summaries.append(f"{corner.name}: least range margin over {len(sampled)} mismatch samples "
+                         f"{worst[2].margin * 1e3:.1f} mV at seed {seed}")
+    for line in summaries:
+        print(line)
+    return 0
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
@@ -98,7 +181,17 @@ def main(argv=None) -> int:
     parser.add_argument("--runs", type=Path, default=REPO / "build" / "ist_dc")
     parser.add_argument("--check", metavar="ROW", help="fail unless the order margin meets this spec row")
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--range", action="store_true",
+                        help=f"input range of {SHIFTER} beside the thresholds, "
+                             f"by default at {', '.join(RANGE_CORNERS)}")
+    parser.add_argument("--cell-netlist", type=Path, default=REPO / "build" / "extracted" / f"{SHIFTER}.spice",
+                        help=f"{SHIFTER} netlist of --range")
     args = parser.parse_args(argv)
+
+    if args.range:
+        if args.check:
+            parser.error("--check judges the threshold order and does not combine with --range")
+        return input_ranges(args)
 
     try:
         table = corner_table.load()

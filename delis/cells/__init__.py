@@ -63,6 +63,11 @@ CELLS = {
                           slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
                           loads_pf=(0.001, 0.005, 0.015, 0.04, 0.1),
                           latch={"C": "!A", "E": "!A", "D": "A"}),
+    "ls_up_ist_x1": Cell("ls_up_ist_x1", "A", "block", SHIFTER_UP, "dcvs:ls_up_ist", 1,
+                         {"A": "VDD", "Y": "VDDH"},
+                         slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
+                         loads_pf=(0.001, 0.005, 0.015, 0.04, 0.1),
+                         latch={"C": "!A", "E": "!A", "D": "A", "F": "A", "VG": "A", "VH": "!A"}),
     "ist_hv": Cell("ist_hv", "!A", "macro", INVERTER_HV, "ist:ist_hv", None,
                    {"A": "VDDH", "Y": "VDDH"},
                    slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
@@ -96,6 +101,12 @@ def component(name: str):
 
 def ls_up_dcvs(drive: int = 1):
     from delis.cells.dcvs import ls_up_dcvs as draw
+
+    return draw(drive)
+
+
+def ls_up_ist(drive: int = 1):
+    from delis.cells.dcvs import ls_up_ist as draw
 
     return draw(drive)
 

@@ -77,6 +77,10 @@ class Router:
     # Tracks
     # -----------------------------------------------------------------------
 
+    def reserve(self, owner: str, y: float, x0: float, x1: float):
+        """Hold a stretch of one track, such as where a subcell has Metal3 of its own."""
+        self.used.setdefault(y, []).append((x0, x1, owner))
+
     def track(self, net: str, tracks: list[float], x0: float, x1: float) -> float:
         for y in tracks:
             if all(x1 + TRACK_CLEAR <= a or b + TRACK_CLEAR <= x0 for a, b, _ in self.used.get(y, [])):

@@ -25,7 +25,11 @@ def write(schematic, name: str, ports: list[dict], path):
             continue
         if not words[0].upper().startswith("X"):
             raise ValueError(f"{schematic}: unexpected line {line.strip()}")
-        lines.append("M" + words[0][1:] + " " + " ".join(words[1:]))
+        # kit devices become M lines, instances of other cells stay subcircuit calls
+        if any(word.startswith("sg13_") for word in words[1:]):
+            lines.append("M" + words[0][1:] + " " + " ".join(words[1:]))
+        else:
+            lines.append(" ".join(words))
     lines += [".ENDS", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))

@@ -9,6 +9,7 @@ The library holds the cells below. The other cells of the plan are listed as unb
 | cell | function | input domain | output domain | frame |
 |---|---|---|---|---|
 | ls_up_dcvs_x1 | Y = A, cascoded DCVS up-shifter | VDD | VDDH | pad-pitch block, 80 um by 15.12 um |
+| ls_up_ist_x1 | Y = A, DCVS up-shifter with an inverse Schmitt trigger buffer in each cross-coupling path | VDD | VDDH | pad-pitch block, 80 um by 15.12 um |
 | ist_hv | Y = !A, inverse Schmitt trigger, placed as a subcell | VDDH | VDDH | block of its own size, 8.75 um by 10.22 um |
 | iso_and_lv | Y = A & EN, isolation AND | VDD | VDD | row cell on CoreSite, 2.40 um by 3.78 um |
 
@@ -20,7 +21,7 @@ On a fresh clone, two commands do all the set-up and the work:
 
     make build      # every cell that exists, into build/
     make ci         # unit tests, build, extraction, characterisation, template rules,
-                    # ist_hv stand-in checks, signoff run
+                    # the ist_hv glitch check, signoff run
 
 Both first make the Python venv (.venv, Python 3.12) with `make venv`. It installs the package with uv and compiled bytecode, and ihp-gdsfactory with --no-deps, and a stamp file (.venv/.installed) makes a second call cost nothing. If ihp-gdsfactory can't be imported, the layer map is read from the kit's sg13g2.lyp instead.
 
@@ -38,7 +39,7 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/delis.toml` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which `make ci` prints at the end.
 
-signoff's faults check applies each planted fault of tests/faults to a copy of the project, rebuilds it, and requires a check that passes here to fail there. tests/faults/ist_order.patch, a deliberate test bug, shrinks MP6 and MN6 of ist_hv, and must fail both the row ist_order_mismatch and `make ist-order-check`.
+signoff's faults check applies each planted fault of tests/faults to a copy of the project, rebuilds it, and requires a check that passes here to fail there. tests/faults/ist_order.patch, a deliberate test bug, shrinks MP6 and MN6 of ist_hv, and must fail both the row ist_order and the row ist_order_mismatch.
 
 ## 3. Commands
 
@@ -51,8 +52,8 @@ Every command fails with a one-line error and a non-zero exit on an unknown cell
 | `make char` | `delis char` of every cell at typ and slow into build/lib |
 | `make views` | copies build/lib into lib/, rebuilds, and copies the LEF and Verilog into lef/ and verilog/, which are committed |
 | `make check-template` | runs rules/template.drc (well gaps by supply) on every built cell |
-| `make dcvs-sizing`, `make rail-drop`, `make eq6-plateau`, `make ist-thresholds` | the studies of doc/studies/ (`ist-thresholds` gives the four thresholds of the extracted ist_hv at every corner and the hand calculation) |
-| `make ist-check` | the ist_dc and ist_tran decks on the extracted ist_hv at typ and slow against the rows ist_order and ist_glitches, which signoff refuses to run (signoff/pending) |
+| `make dcvs-sizing`, `make rail-drop`, `make eq6-plateau`, `make ist-thresholds`, `make ist-range`, `make ist-core-sizing` | the studies of doc/studies/ (`ist-thresholds`: the four thresholds of the extracted ist_hv at every corner and the hand calculation; `ist-range`: the input range of the extracted ls_up_ist_x1 at typ, slow and the cross corners with 30 mismatch samples there; `ist-core-sizing`: the core variants and both up-shifters over mismatch at the cross corners) |
+| `make ist-check` | the ist_tran deck on the extracted ist_hv at typ and slow against the row ist_glitches, which signoff refuses to run (signoff/pending); `make ist-order-check` does the same for the row ist_order |
 | `make datasheet` | the figures of doc/datasheet.rst from the extracted netlists and the kit's sg13g2_LevelUp, into build/datasheet |
 | `make quiescent-deck` | writes benches/quiescent/quiescent.sp from the cell table |
 | `delis bank`, `delis jitter`, `make corners` | not built yet (signoff/pending) |
@@ -66,6 +67,7 @@ From Python, the cells are gdsfactory Components with one electrical port per pi
     from delis import cells
     shifter = cells.ls_up_dcvs(drive=1)
     gate = cells.iso_and_lv()
+    buffered = cells.ls_up_ist(drive=1)     # drive=4 comes with release 2
     trigger = cells.ist_hv()
     shifter.ports["A"]
 
@@ -78,9 +80,9 @@ The folders follow the flow from drawing to sign-off.
 | delis/ | the package: cli.py, template.py, kit.py, layout/, cells/, views/, char/, analysis/ |
 | schematics/ | SPICE schematics, one per cell, never derived from the layout |
 | spec/ | template.toml, corners.toml |
-| benches/ | ngspice decks and runners: quiescent, plateau, ist_dc and ist_tran (signoff's benches), datasheet, dcvs_sizing, rail_drop |
+| benches/ | ngspice decks and runners: quiescent, plateau, ist_dc and ist_tran (signoff's benches), datasheet, dcvs_sizing, ist_core_sizing, rail_drop |
 | rules/ | template.drc (KLayout) |
 | signoff/ | delis.toml, delis.limits.toml (locked copy), pending |
 | lib/, lef/, verilog/ | committed views |
-| doc/ | datasheet.rst, design_review.rst, studies/ (dcvs_sizing, rail_drop, eq6_plateau, ist_sizing) |
+| doc/ | datasheet.rst, design_review.rst, studies/ (dcvs_sizing, ist_core_sizing, rail_drop, eq6_plateau, ist_sizing) |
 | tests/ | unit tests, tests/cases (made here), tests/fixtures (taken from elsewhere), tests/faults (planted test bugs) |
