@@ -18,12 +18,13 @@ of a pad-ring I/O bank. The cells built so far are listed below.
 cell           function                          input domain output domain frame
 ============== ================================= ============ ============= ===================================
 ls_up_dcvs_x1  Y = A, cascoded DCVS up-shifter   VDD          VDDH          pad-pitch block, 80 um by 15.12 um
+ls_up_ist_x1   Y = A, DCVS with IST buffers      VDD          VDDH          pad-pitch block, 80 um by 15.12 um
 ist_hv         Y = !A, inverse Schmitt trigger   VDDH         VDDH          block, 8.75 um by 10.22 um
 iso_and_lv     Y = A & EN, isolation AND         VDD          VDD           row cell, 2.40 um by 3.78 um
 ============== ================================= ============ ============= ===================================
 
 The kit's own up-shifter, sg13g2_LevelUp of the sg13g2_io library, is measured
-on the same testbench and shown beside ls_up_dcvs_x1 as the reference.
+on the same testbench and shown beside both up-shifters as the reference.
 
 2. Operating conditions
 =======================
@@ -75,12 +76,17 @@ bench rather than the cell.
 3. Testbench and netlists
 =========================
 
-Every figure of this datasheet was made by one run of the testbench
-benches/datasheet/run.py, with ngspice-45, on two cores::
+The figures of sections 4 and 5 (both up-shifters and the kit's cell) were made
+by one run of the testbench benches/datasheet/run.py, with ngspice-45, on four
+cores::
 
-    taskset -c 0,1 .venv/bin/python benches/datasheet/run.py build/datasheet
+    taskset -c 0-3 .venv/bin/python benches/datasheet/run.py build/datasheet \
+        --cell ls_up_dcvs_x1 --cell ls_up_ist_x1 --cell sg13g2_LevelUp -j 4
 
-``make datasheet`` runs the same command. Each ngspice run has its own run
+The figures of section 6 (iso_and_lv) come from an earlier run of the same
+testbench on every cell of that time (``taskset -c 0,1 .venv/bin/python
+benches/datasheet/run.py build/datasheet``). iso_and_lv has not changed since,
+and it was not run again. ``make datasheet`` runs the testbench on every cell. Each ngspice run has its own run
 folder under build/datasheet with the kit's .spiceinit and one thread, and the
 runner writes every figure and the list of its trials to results.json there.
 Every transient has a fixed step limit (10 ps at 100 MHz, 1/200 of the period
@@ -108,14 +114,14 @@ cell           netlist
 ============== ==========================================================================
 ls_up_dcvs_x1  extracted with parasitics (Magic, through ``signoff extract``), written
                to build/extracted/ls_up_dcvs_x1.spice by ``make build extract``
+ls_up_ist_x1   extracted with parasitics in the same way, build/extracted/ls_up_ist_x1.spice
 iso_and_lv     extracted with parasitics in the same way, build/extracted/iso_and_lv.spice
 sg13g2_LevelUp pre-layout, subcircuit sg13g2_LevelUp of the kit's sg13g2_io CDL, read from
                the kit at run time
 ============== ==========================================================================
 
-Before the run, the extracted netlists were compared with a fresh ``delis build``
-and ``signoff extract`` of the same sources, and they were identical. The kit's CDL needs two changes before ngspice can read
-it, and the runner makes them in the run folder (build/datasheet/netlists),
+The extracted netlists of the run were made by ``make build extract`` from the
+sources of the run. The kit's CDL needs two changes before ngspice can read it, and the runner makes them in the run folder (build/datasheet/netlists),
 never in the kit:
 
 * Every MOSFET is an M line, while the kit's ngspice models are subcircuits, so
@@ -138,11 +144,12 @@ and VSS.
 ls_up_dcvs_x1 is the clamped DCVS up-shifter of "A Novel Low Delay High-Voltage
 Level Shifter with Transient Performance Insensitive to Parasitic Capacitance
 and Transfer Voltage Level" (section 2, Fig. 2) with its output domain
-referenced to VSS. A thin-oxide
-inverter on VDD gives A_N, thin-oxide switches pull the cascode sources down,
-thick-oxide cascodes gated by VDD protect them, and a cross-coupled thick-oxide
-pair with series pull-ups latches the nodes C and D at VDDH. One inverter on
-VDDH turns C into Y. The ports are listed below.
+referenced to VSS. A thin-oxide inverter on VDD gives A_N, thin-oxide switches
+pull the cascode sources down, thick-oxide cascodes gated by VDD protect them,
+and a cross-coupled thick-oxide pair with series pull-ups latches the nodes C
+and D at VDDH. Three inverters on VDDH turn C into Y: a small one keeps the load
+on C low, and the last one drives the output. ls_up_ist_x1 has the same output
+stage. The ports are listed below.
 
 ==== ========= ====== ================================
 pin  direction domain use
@@ -157,73 +164,135 @@ VSS  ground           common ground of both domains
 4.2 Switching figures
 ---------------------
 
-The figures below were made by the run of section 3
-(``taskset -c 0,1 .venv/bin/python benches/datasheet/run.py build/datasheet``).
-ls_up_dcvs_x1 was simulated on its extracted netlist and sg13g2_LevelUp on the
-kit's pre-layout CDL. The goals are the targets of the delis architecture,
-section 10 (Targets), which were set for ls_up_ist_x1. That cell is not built
-yet, so the goals are shown as the library's aims and are not pass marks of
-ls_up_dcvs_x1.
+The switching figures of ls_up_dcvs_x1 are given in section 5.2 beside those of
+ls_up_ist_x1 and the kit's sg13g2_LevelUp, from the run of section 3.
 
-============================ ============= ============== ============= ============= ============== =============
-figure                       ls_up_dcvs_x1 sg13g2_LevelUp goal          ls_up_dcvs_x1 sg13g2_LevelUp goal
-                             typ           typ            typ           slow          slow           slow
-============================ ============= ============== ============= ============= ============== =============
-tpLH (ps)                    413           548            300 or less   767           1331           720 or less
-tpHL (ps)                    1457          634            300 or less   2364          1254           720 or less
-rise and fall mismatch (ps)  1044          87             30 or less    1598          77             40 or less
-energy per cycle, VDD (fJ)   31.3          18.7                         25.6          15.1
-energy per cycle, VDDH (fJ)  964.5         777.4          400 or less   770.6         718.3          400 or less
-energy per cycle, total (fJ) 995.8         796.2                        796.3         733.4
-highest toggle rate (MHz)    360           786            1200          221           372            600
-slew rise, 10 fF (ps)        307           111            111 or less   501           205            205 or less
-slew fall, 10 fF (ps)        230           127            127 or less   373           195            195 or less
-slew rise, 50 fF (ps)        1170          207            207 or less   1904          367            367 or less
-slew fall, 50 fF (ps)        448           221            221 or less   706           339            339 or less
-============================ ============= ============== ============= ============= ============== =============
-
-The slew goal is the kit's sg13g2_LevelUp on this run. The PRBS7 jitter goal of
-the same section is not measured here.
-
-The kit's figures of this run agree with the kit's figures in the target table
-of the delis architecture (section 10) within 1 ps, 1 fJ and 3 MHz.
-
-ls_up_dcvs_x1 is faster than the kit's cell on its rising edge and 2.3 times
-slower on its falling edge at typ. Y falls when A falls, D is pulled low, and F
-follows only through MP4 with its threshold raised by the body effect, so E and
-F meet on a plateau near VDDH/2 while MP1 charges C through MP3. The slow
-falling edge also sets the highest toggle rate, because above it Y no longer
-falls to within 10% of VSS in every cycle (0.33 V at 367 MHz at typ). The VDDH
-energy is 24% above the kit's at typ and 7% above it at slow.
-
-The single output inverter on C (MO_P 0.5 um) gives the rising slews, 307 ps
-at 10 fF and 1170 ps at 50 fF against 111 ps and 207 ps for the kit's cell at
-typ. The shared x1 output stage of the up-shifters is not built yet and stands
-in the pending list (unbuilt:stage:x1_output).
+ls_up_dcvs_x1 is as fast as the kit's cell on its rising edge at typ (550 ps
+against 548 ps) and 2.7 times slower on its falling edge (1740 ps against 634
+ps). Y falls when A falls, D is pulled low, and F follows only through MP4 with
+its threshold raised by the body effect, so E and F meet on a plateau near
+VDDH/2 while MP1 charges C through MP3. The slow falling edge also sets the
+highest toggle rate. The three-stage output gives 67 ps and 63 ps of output
+slew at 10 fF and 173 ps and 138 ps at 50 fF at typ, against 307 ps and 230 ps,
+and 1170 ps and 448 ps, for the single inverter of the first version. On the
+same bench the first version gave 413 ps and 1457 ps, so the delays grew by 137
+ps rising and 283 ps falling.
 
 4.3 Leakage
 -----------
 
-The currents drawn from each supply at DC are listed below in pA, from the same
-run.
+The currents drawn from each supply at DC are listed below in pA, from the run
+of section 3.
 
 ============== ============== ================ =================== ================= ==================
 corner         input state    ls_up_dcvs_x1    ls_up_dcvs_x1       sg13g2_LevelUp    sg13g2_LevelUp
                               VDD (pA)         VDDH (pA)           VDD (pA)          VDDH (pA)
 ============== ============== ================ =================== ================= ==================
-typ            A low          179.6            85.7                169.7             1.2
-typ            A high         72.3             85.8                154.3             0.6
-slow           A low          209.5            732.3               713.1             91.8
-slow           A high         764.5            729.4               1761.3            41.2
+typ            A low          179.6            86.2                169.7             1.2
+typ            A high         72.3             86.2                154.3             0.6
+slow           A low          209.5            808.9               713.1             91.8
+slow           A high         764.5            768.7               1761.3            41.2
 ============== ============== ================ =================== ================= ==================
 
-The VDDH leakage of ls_up_dcvs_x1 is the same in both states within 0.1 pA at
-typ and 3 pA at slow.
-
-5. iso_and_lv
-=============
+5. ls_up_ist_x1
+===============
 
 5.1 Design
+----------
+
+ls_up_ist_x1 is the up-shifter of the same paper (section 3.2, Fig. 9). Its
+DCVS core has its own sizes, and a buffer of one ist_hv and one hv inverter sits
+in each cross-coupling path: D drives the buffer whose output VG drives MP1, and
+C drives the buffer whose output VH drives MP2. Each ist_hv switches early on its
+input edge, so the pull-up that must turn off is cut before its node has
+finished moving and the other pull-up turns fully on. The cell has the pins of
+ls_up_dcvs_x1 in the same places and the output stage of section 4.1. Its sizes
+and the variants they were chosen from are in doc/studies/ist_core_sizing.rst.
+
+5.2 Switching figures
+---------------------
+
+The figures below were made by the run of section 3 on the extracted netlists of
+both up-shifters and on the kit's pre-layout CDL of sg13g2_LevelUp. The goals
+are the targets of the delis architecture, section 10 (Targets), for
+ls_up_ist_x1. They are the library's aims and not pass marks, and the output
+slew goal is the kit's cell on this run. The delays and the mismatch at 50 fF
+come from the second instance of the same run.
+
+============================ ============ ============= ============== =============
+figure at typ                ls_up_ist_x1 ls_up_dcvs_x1 sg13g2_LevelUp goal
+============================ ============ ============= ============== =============
+tpLH, 10 fF (ps)             709          550           548            300 or less
+tpHL, 10 fF (ps)             1299         1740          634            300 or less
+rise and fall mismatch (ps)  590          1190          87             30 or less
+tpLH / tpHL, 50 fF (ps)      802 / 1382   640 / 1821    655 / 755
+mismatch, 50 fF (ps)         580          1182          100
+energy per cycle, VDDH (fJ)  3504.4       1363.4        777.4          400 or less
+energy per cycle, total (fJ) 3540.4       1394.8        796.2
+highest toggle rate (MHz)    902          339           786            1200
+slew rise / fall, 10 fF (ps) 76 / 68      67 / 63       111 / 127      111 / 127 or less
+slew rise / fall, 50 fF (ps) 181 / 144    173 / 138     207 / 221      207 / 221 or less
+============================ ============ ============= ============== =============
+
+The same figures at slow are listed below.
+
+============================ ============ ============= ============== =============
+figure at slow               ls_up_ist_x1 ls_up_dcvs_x1 sg13g2_LevelUp goal
+============================ ============ ============= ============== =============
+tpLH, 10 fF (ps)             1250         986           1331           720 or less
+tpHL, 10 fF (ps)             2124         2825          1254           720 or less
+rise and fall mismatch (ps)  874          1839          77             40 or less
+tpLH / tpHL, 50 fF (ps)      1397 / 2247  1126 / 2944   1518 / 1441
+mismatch, 50 fF (ps)         851          1818          77
+energy per cycle, VDDH (fJ)  2883.3       1085.8        718.3          400 or less
+energy per cycle, total (fJ) 2912.0       1111.5        733.4
+highest toggle rate (MHz)    616          208           372            600
+slew rise / fall, 10 fF (ps) 119 / 102    104 / 94      205 / 195      205 / 195 or less
+slew rise / fall, 50 fF (ps) 284 / 214    271 / 205     367 / 339      367 / 339 or less
+============================ ============ ============= ============== =============
+
+The kit's figures of this run agree with the kit's figures in the target table
+of the delis architecture (section 10) within 1 ps, 1 fJ and 3 MHz. The PRBS7
+jitter goal of that section is not measured here.
+
+The buffers halve the rise and fall mismatch of the DCVS cell (590 ps against
+1190 ps at typ, 874 ps against 1839 ps at slow) and raise the highest toggle
+rate from 339 MHz to 902 MHz at typ, above the kit's 786 MHz, and from 208 MHz
+to 616 MHz at slow, above the 600 MHz goal. Its falling edge (Y falls as C
+rises through MP1 and MP3) is still twice as slow as the kit's at typ, and its
+rising edge 161 ps slower, so it meets neither delay goal. The extracted cell is
+slower than its schematic (416 ps and 849 ps at typ in the sizing study),
+because C and D carry 14 fF and 11 fF of wiring beside the 13 fF input of each
+ist_hv. Its VDDH energy is 2.6 times that of the DCVS cell and 4.5 times the
+kit's: while A rises, MN1 pulls C down against MP1 fully on until D's buffer
+turns MP1 off, and each edge also switches two ist_hv stages on slowly moving
+inputs. Both output slews stay below the kit's at 10 fF and 50 fF at both
+corners.
+
+The paper gives 20 ns for its conventional shifter and 1.3 ns for its proposed
+one, in a 0.5 um high-voltage process shifting to 40 V. Those figures are
+context for the topology and not a comparison with this process.
+
+5.3 Leakage
+-----------
+
+The currents drawn from each supply at DC are listed below in pA, from the run
+of section 3.
+
+============== ============== ================ ===================
+corner         input state    ls_up_ist_x1     ls_up_ist_x1
+                              VDD (pA)         VDDH (pA)
+============== ============== ================ ===================
+typ            A low          307.2            172.6
+typ            A high         72.3             172.5
+slow           A low          233.6            1619.0
+slow           A high         764.5            1578.8
+============== ============== ================ ===================
+
+6. iso_and_lv
+=============
+
+6.1 Design
 ----------
 
 iso_and_lv is a NAND2 followed by an inverter in the VDD domain, drawn on the
@@ -240,12 +309,12 @@ VDD  supply    VDD    1.2 V core supply
 VSS  ground           ground
 ==== ========= ====== ==========================
 
-5.2 Switching figures
+6.2 Switching figures
 ---------------------
 
 The figures of the arc from A to Y with EN high are listed below. They were
 made by the run of section 3
-(``taskset -c 0,1 .venv/bin/python benches/datasheet/run.py build/datasheet``)
+(``taskset -c 0,1 .venv/bin/python benches/datasheet/run.py build/datasheet``, the earlier run named in section 3)
 on the extracted netlist. The cell has no VDDH pin, so every figure of VDDH is
 not applicable, and the architecture gives no goal for this cell.
 
@@ -266,7 +335,7 @@ slew fall, 50 fF (ps)        157     260
 At 4561 MHz the half period is 110 ps, of which the input ramp takes 83 ps, so
 the typ toggle rate describes the cell with a nearly triangular input.
 
-5.3 Leakage
+6.3 Leakage
 -----------
 
 The current drawn from VDD at DC in each state of A and EN is listed below in
@@ -281,10 +350,10 @@ A high, EN low  94.8    550.4
 A high, EN high 121.3   993.8
 =============== ======= =======
 
-6. ist_hv
+7. ist_hv
 =========
 
-6.1 Design
+7.1 Design
 ----------
 
 ist_hv is the inverse Schmitt trigger of "A Novel Low Delay High-Voltage Level
@@ -305,7 +374,7 @@ VDDH supply    VDDH   3.3 V I/O supply
 VSS  ground           ground
 ==== ========= ====== ================================
 
-6.2 Thresholds and ripple tolerance
+7.2 Thresholds and ripple tolerance
 -----------------------------------
 
 The thresholds of the extracted cell are listed below. They come from ``make
@@ -340,11 +409,11 @@ ripple frequency    typ     slow
 1 GHz               100 mV  100 mV
 =================== ======= =======
 
-6.3 Switching figures
+7.3 Switching figures
 ---------------------
 
 The delays and the input capacitance below are read from the committed Liberty
-files (section 7). Delays run from 50% of A to 50% of Y, both of VDDH.
+files (section 8). Delays run from 50% of A to 50% of Y, both of VDDH.
 
 ================================= ======= =======
 figure                            typ     slow
@@ -364,7 +433,7 @@ before it reaches 50%, so tpHL is only 25 ps. No point of the committed tables
 is negative, and the Liberty format would hold one. A first, wider sizing of
 the cell gave -27 ps there.
 
-6.4 Static current
+7.4 Static current
 ------------------
 
 The current drawn from VDDH at DC, from the quiescent bench on the extracted
@@ -378,7 +447,7 @@ A low       0.26    36
 A high      0.29    70
 =========== ======= =======
 
-7. Timing tables
+8. Timing tables
 ================
 
 The Liberty files in lib/ hold the characterised tables of each cell at both
@@ -391,42 +460,50 @@ that the input before it sets. signoff's arcs check simulates the same netlists
 again and holds the tables to 5% or 2 ps.
 
 The table values at 50 ps and 10 fF are listed below beside the switching
-figures of sections 4.2 and 5.2. They were read from the committed Liberty
+figures of sections 5.2 and 6.2. They were read from the committed Liberty
 files by bilinear interpolation (delis.char.liberty).
 
 =========================== ============== ============== ============== ==============
 figure at 50 ps, 10 fF      Liberty typ    bench typ      Liberty slow   bench slow
 =========================== ============== ============== ============== ==============
-ls_up_dcvs_x1 tpLH (ps)     423            413            804            767
-ls_up_dcvs_x1 tpHL (ps)     1626           1457           2631           2364
-ls_up_dcvs_x1 slew r/f (ps) 311 / 229      307 / 230      509 / 370      501 / 373
+ls_up_dcvs_x1 tpLH (ps)     561            550            1033           986
+ls_up_dcvs_x1 tpHL (ps)     1912           1740           3098           2825
+ls_up_dcvs_x1 slew r/f (ps) 67 / 62        67 / 63        104 / 94       104 / 94
+ls_up_ist_x1 tpLH (ps)      708            709            1249           1250
+ls_up_ist_x1 tpHL (ps)      1310           1299           2142           2124
+ls_up_ist_x1 slew r/f (ps)  76 / 67        76 / 68        120 / 102      119 / 102
 iso_and_lv tpLH (ps)        99             99             149            149
 iso_and_lv tpHL (ps)        82             83             122            122
 =========================== ============== ============== ============== ==============
 
-The delays of ls_up_dcvs_x1 in the Liberty files are 2% to 12% longer than on
+The delays of ls_up_dcvs_x1 in the Liberty files are 2% to 10% longer than on
 the 100 MHz bench. E and F keep drifting towards their DC levels (about 0.9 V)
 for far longer than a bit, and from the DC state the contention at the next
 edge is the strongest, so the Liberty files give the slowest case, and the
-bench gives the case of an edge 5 ns after the one before. The energy differs
-in the same way. The Liberty internal energy at 50 ps and 10 fF is 464 fJ
-rising and 538 fJ falling at typ, which with the load's C V^2 of 109 fJ makes
-1110 fJ per cycle, against 996 fJ on the bench. For iso_and_lv, whose nodes
-settle within a bit, the Liberty gives 3.6 fJ rising and 9.1 fJ falling at typ,
-which with C V^2 of 14.4 fJ makes 27.1 fJ, as on the bench.
+bench gives the case of an edge 5 ns after the one before. ls_up_ist_x1 drives
+MP1 and MP2 from its buffers rather than from E and F, so its Liberty delays and
+bench delays agree within 1%. The Liberty internal energy at 50 ps and 10 fF at
+typ is 631 fJ rising and 744 fJ falling for ls_up_dcvs_x1, which with the
+load's C V^2 of 109 fJ makes 1484 fJ per cycle against 1395 fJ on the bench, and
+1673 fJ and 1764 fJ for ls_up_ist_x1, which make 3546 fJ against 3540 fJ. For
+iso_and_lv, whose nodes settle within a bit, the Liberty gives 3.6 fJ rising
+and 9.1 fJ falling at typ, which with C V^2 of 14.4 fJ makes 27.1 fJ, as on the
+bench.
 
-8. Area
+9. Area
 =======
 
 Each cell's drawn device region is the box around its diffusion, poly and well
 shapes (Activ, GatPoly and NWell), which compares like for like with the kit's
 cell, whose frame holds only its devices. The regions were measured by the run
-of section 3 from build/gds and from the kit's sg13g2_io GDS.
+of section 3 from build/gds and from the kit's sg13g2_io GDS, except iso_and_lv,
+which comes from the earlier run named there.
 
 ============== ============================ =============================
 cell           frame (um)                   drawn device region (um)
 ============== ============================ =============================
-ls_up_dcvs_x1  80.00 by 15.12 (pad pitch)   40.54 by 11.91, 483 um2
+ls_up_dcvs_x1  80.00 by 15.12 (pad pitch)   50.32 by 12.22, 615 um2
+ls_up_ist_x1   80.00 by 15.12 (pad pitch)   64.70 by 12.55, 812 um2
 iso_and_lv     2.40 by 3.78 (5 sites)       2.88 by 4.32, 12.4 um2
 sg13g2_LevelUp                              4.75 by 20.04, 95.2 um2
 ============== ============================ =============================
@@ -436,7 +513,9 @@ lef/ist_hv.lef), and was not in that run.
 
 The device region of iso_and_lv is larger than its frame, because its well and
 its tap diffusion run across the cell edges into the rows it shares with its
-neighbours. The device region of ls_up_dcvs_x1 is about five times that of the kit's cell,
-because its pull-down switches and cascodes (4 um and 6 um in two fingers each)
-are sized for the contention at the cross corner, and the two device rows and
-the well gap between the VDD and VDDH wells are laid out along the pad pitch.
+neighbours. The device region of ls_up_dcvs_x1 is six and a half times that of
+the kit's cell, because its pull-down switches and cascodes (4 um and 6 um in two
+fingers each) are sized for the contention at the cross corner, and the two
+device rows, the three-stage output and the well gap between the VDD and VDDH
+wells are laid out along the pad pitch. ls_up_ist_x1 adds its two ist_hv blocks
+and a pull-down twice as wide, and takes 8.5 times the kit's region.

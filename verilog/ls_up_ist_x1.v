@@ -9,7 +9,7 @@ module ls_up_ist_x1 (Y, A);
   buf (Y, A);
 
   specify
-    (A => Y) = (0.5568, 1.5184);
+    (A => Y) = (0.7085, 1.3104);
   endspecify
 endmodule
 `endcelldefine

@@ -288,17 +288,16 @@ def tran_figures(wave, corner, cell):
         falls = [e for e in edges if not e.rising]
         result[f"slew_rise_{load}ff_ps"] = sheet.greatest((e.slew for e in rises), "slew") * 1e12
         result[f"slew_fall_{load}ff_ps"] = sheet.greatest((e.slew for e in falls), "slew") * 1e12
-        if load == 10:
-            result["tplh_ps"] = sheet.greatest((e.delay for e in rises), "delay") * 1e12
-            result["tphl_ps"] = sheet.greatest((e.delay for e in falls), "delay") * 1e12
-            result["mismatch_ps"] = sheet.mismatch(result["tplh_ps"], result["tphl_ps"])
+        tag = "" if load == 10 else "_50ff"
+        result[f"tplh{tag}_ps"] = sheet.greatest((e.delay for e in rises), "delay") * 1e12
+        result[f"tphl{tag}_ps"] = sheet.greatest((e.delay for e in falls), "delay") * 1e12
+        result[f"mismatch{tag}_ps"] = sheet.mismatch(result[f"tplh{tag}_ps"], result[f"tphl{tag}_ps"])
 
         energies = {}
         for supply in cell.supplies:
             current = wave[f"i(v{supply}{suffix})"]
             energy = sheet.supply_energy(times, current, volts[supply], start, start + cycles * period)
             energies[supply] = energy / cycles
-        tag = "" if load == 10 else "_50ff"
         for supply, energy in energies.items():
             result[f"e_{supply}{tag}_fj"] = energy * 1e15
         result[f"e_total{tag}_fj"] = sheet.energy_total(energies) * 1e15
@@ -372,6 +371,8 @@ ROWS = (
     ("tpLH (ps)",                        "tplh_ps",            0),
     ("tpHL (ps)",                        "tphl_ps",            0),
     ("|tpLH - tpHL| (ps)",               "mismatch_ps",        0),
+    ("tpLH / tpHL, 50 fF (ps)",          ("tplh_50ff_ps", "tphl_50ff_ps"), 0),
+    ("|tpLH - tpHL|, 50 fF (ps)",        "mismatch_50ff_ps",   0),
     ("energy per cycle, VDD (fJ)",       "e_vdd_fj",           1),
     ("energy per cycle, VDDH (fJ)",      "e_vddh_fj",          1),
     ("energy per cycle, total (fJ)",     "e_total_fj",         1),

@@ -161,6 +161,7 @@ def mismatch_deck(corner, cell: str, netlist: Path, seed: int) -> str:
         f"VA a 0 PULSE(0 {vdd:g} 10n 83.3p 83.3p 4.9167n 10n)",
         f"XDUT a y vdd vddh 0 {cell}",
         "CLOAD y 0 10f",
+        latch_nodeset(cell, vddh),
         ".control",
         "tran 5p 40n",
         f"meas tran tplh trig v(a) val={vdd / 2:g} rise=3 targ v(y) val={vddh / 2:g} rise=3",
@@ -171,13 +172,23 @@ def mismatch_deck(corner, cell: str, netlist: Path, seed: int) -> str:
     ])
 
 
+def latch_nodeset(cell: str, vddh: float) -> str:
+    """The latch state with A low; without it ngspice's operating point can fail or pick the other state."""
+    from delis.cells import lookup
+    from delis.char.arcs import evaluate
+
+    latch = lookup(cell).latch
+    return ".nodeset " + " ".join(f"v(xdut.{node.lower()})={vddh * evaluate(level, {'A': 0}):g}"
+                                  for node, level in latch.items())
+
+
 def switches(corner, cell: str, netlist: Path, seed: int, folder: Path) -> tuple[float, float] | None:
     """Both delays of the third cycle, or None where Y does not follow A."""
     try:
         log = run(folder, mismatch_deck(corner, cell, netlist, seed))
     except CharError:
         log = (folder / "run.log").read_text(errors="replace")
-        if "out of interval" not in log and "failed" not in log:
+        if "solution failed" in log or "out of interval" not in log:
             raise
         return None
     values = figures(log)

@@ -132,7 +132,8 @@ def _draw(cell: str, drive: int):
         cursor = start
         for item in order:
             if item.startswith("|"):
-                feeds[item[1:]] = cursor + FEED / 2
+                if item[1:]:
+                    feeds[item[1:]] = cursor + FEED / 2
                 cursor += FEED
                 continue
             name, flip = item.rstrip("^"), item.endswith("^")
@@ -140,29 +141,42 @@ def _draw(cell: str, drive: int):
             cursor = placed[name].right + GAP
         return cursor
 
-    # NMOS: ^ marks a flipped device (gate and source above, drain below)
+    # NMOS: ^ marks a flipped device (gate and source above, drain below),
+    # and a bare | leaves a column free
     left_n = ["MN1", "|N1", "MN3", "MO3_N^"]
     right_n = ["MN4", "MN2^", "|A", "MI_N"]
     left_p = ["MO3_P"]
     right_p = ["MP3^", "MP1", "|F", "|E", "MP2", "MP4^"]
     if buffered:
+        # C's buffer stands left of the core and the first two inverters
+        # right of the output column, so C spans the core only. The free
+        # columns keep MO1_N's drain off MP1's gate drop and MI_N's drain
+        # off MI_P's, and A rises in its own pin column.
+        left_n = ["MBH_N", "MN1", "|N1", "MN3"]
+        right_n = ["MO3_N^", "|", "MO1_N^", "MO2_N^", "MN4", "MN2^", "|", "|", "MI_N"]
         right_p = ["MP3^", "MP1", "MP2", "MP4^"]
 
     n_start = x_y - FEED / 2 - row_width(left_n, sizes)
     row(left_n, NMOS_Y, n_start)
     feeds["Y"] = x_y
     n_end = row(right_n, NMOS_Y, x_y + FEED / 2)
+    if buffered:
+        feeds["A"] = A_PIN
 
     p_start = x_y - FEED / 2 - row_width(left_p, sizes)
-    vddh_taps = [frame.ntap(component, p_start - TAP, PMOS_Y, TAP)]
+    vddh_taps = [] if buffered else [frame.ntap(component, p_start - TAP, PMOS_Y, TAP)]
     row(left_p, PMOS_Y, p_start)
     p_end = row(right_p, PMOS_Y, x_y + FEED / 2 + STAGGER)
     vddh_taps.append(frame.ntap(component, p_end, PMOS_Y, TAP))
 
-    # first two inverters, left of the VSS riser
+    # first two inverters, left of the VSS riser in ls_up_dcvs
     vss_riser = n_start - 0.8
-    o_start = vss_riser - FEED / 2 - row_width(["MO1_N", "MO2_N"], sizes)
-    row(["MO1_N^", "MO2_N^"], NMOS_Y, o_start)
+    if buffered:
+        # PMOS only, with MN3's VDD riser passing between MO2_P and MO3_P
+        o_start = p_start - FEED - row_width(["MO1_P", "MO2_P"], sizes)
+    else:
+        o_start = vss_riser - FEED / 2 - row_width(["MO1_N", "MO2_N"], sizes)
+        row(["MO1_N^", "MO2_N^"], NMOS_Y, o_start)
     row(["MO1_P", "MO2_P"], PMOS_Y, o_start)
     o_tap = o_start - TAP
     vddh_taps.append(frame.ntap(component, o_tap, PMOS_Y, TAP))
@@ -189,13 +203,14 @@ def _draw(cell: str, drive: int):
     draw.box(component, "NWell", vdd_left, PMOS_Y - 0.31, vdd_right,
              PMOS_Y + max(sizes["MI_P"].finger, 0.78) + 0.31)
 
-    # buffer NMOS after the input inverter
+    # D's buffer NMOS after the input inverter
     if buffered:
-        row(["MBG_N", "MBH_N"], NMOS_Y, n_end)
+        row(["MBG_N"], NMOS_Y, n_end)
 
     # thick oxide over each run of hv NMOS, gate contacts included
     runs = [("MN3", "MO3_N"), ("MN4", "MN4"), ("MO1_N", "MO2_N")]
-    runs += [("MBG_N", "MBH_N")] if buffered else []
+    if buffered:
+        runs = [("MN3", "MN4"), ("MBH_N", "MBH_N"), ("MBG_N", "MBG_N")]
     n_finger = max(sizes[name].finger for name in placed if sizes[name].hv and not sizes[name].pmos)
     for first, last in runs:
         draw.box(component, "ThickGateOx", placed[first].x - 0.95, NMOS_Y - 1.30,
@@ -207,9 +222,11 @@ def _draw(cell: str, drive: int):
 
     # The ist_hv blocks stand on the VSS rail. Each buffer PMOS is placed
     # above its block, in the block's NWell, with its source bar on the
-    # block's VDDH rail.
+    # block's VDDH rail. XISTC is mirrored left of the core, so its A pin
+    # faces MN3, and XISTD stands beyond the VDD well with A facing MN4.
 
     blocks: dict[str, float] = {}
+    mirrored = {"XISTC"}
     if buffered:
         trigger = ist.ist_hv()
         dbu = draw.DBU
@@ -220,39 +237,56 @@ def _draw(cell: str, drive: int):
         half = template["block"]["pin_width"] / 2
         rail = template["supply"]["rail_width"]
 
-        # XISTC is the nearer block, because C already reaches out to the first inverter
-        blocks["XISTC"] = vdd_right + WELL_GAP - nwell.left * dbu
-        feeds["C_in"] = blocks["XISTC"] - BESIDE
-        feeds["HN"] = blocks["XISTC"] + width + BESIDE
-        feeds["D_in"] = feeds["HN"] + PAD + SPACE
-        blocks["XISTD"] = feeds["D_in"] + BESIDE
+        def span(name, left, right):
+            """Cell x range of a block's own x range, mirrored where the block is."""
+            x0 = blocks[name]
+            if name in mirrored:
+                return x0 + width - right, x0 + width - left
+            return x0 + left, x0 + right
+
+        # feed columns between XISTC and the core
+        feeds["VH"] = vss_riser - PAD - SPACE
+        feeds["C_in"] = feeds["VH"] - PAD - SPACE
+        blocks["XISTC"] = feeds["C_in"] - BESIDE - width
+        feeds["HN"] = blocks["XISTC"] - BESIDE
+
+        # XISTD beyond the VDD well
+        blocks["XISTD"] = vdd_right + WELL_GAP - nwell.left * dbu
+        feeds["D_in"] = blocks["XISTD"] - BESIDE
+        feeds["VG"] = feeds["D_in"] - PAD - SPACE
         feeds["GN"] = blocks["XISTD"] + width + BESIDE
-        feeds["VG"] = well[2] + PAD + SPACE
-        feeds["VH"] = feeds["VG"] + PAD + SPACE
         x_vddh = feeds["GN"] + BESIDE + STACK
 
         y_above = height - rail - devices.SOURCE_BAR[0]
         for name, buffer in (("XISTC", "MBH_P"), ("XISTD", "MBG_P")):
             x0 = blocks[name]
-            draw.place(component, trigger, x0, 0.0)
+            if name in mirrored:
+                draw.place(component, trigger, x0 + width, 0.0, rotation=2, mirror=True)
+            else:
+                draw.place(component, trigger, x0, 0.0)
             size = sizes[buffer]
             x = x0 + (width - devices.activ_width(size)) / 2
             placed[buffer] = devices.place(component, buffer, size, x, y_above)
-            draw.box(component, "NWell", x0 + nwell.left * dbu, nwell.bottom * dbu,
-                     x0 + nwell.right * dbu, y_above + size.finger + WELL)
+            left, right = span(name, nwell.left * dbu, nwell.right * dbu)
+            draw.box(component, "NWell", left, nwell.bottom * dbu, right, y_above + size.finger + WELL)
             draw.box(component, "ThickGateOx", x0, 0.0, x0 + width, y_above + size.finger + 1.30)
 
-        # VDDH rails of both blocks, out to a via stack
-        draw.box(component, "Metal1", blocks["XISTC"], height - rail, x_vddh, height)
+        # VDDH rails, XISTC's to the ntap left of MO1_P and XISTD's out to a via stack
+        x_tap, y_tap = vddh_taps[-1]
+        draw.box(component, "Metal1", blocks["XISTC"], height - rail, x_tap + STACK, height)
+        draw.box(component, "Metal1", x_tap - TAP / 2, height - rail, x_tap + STACK, y_tap)
+        draw.box(component, "Metal1", blocks["XISTD"], height - rail, x_vddh, height)
         frame.vddh_stack(component, router, x_vddh, height - rail / 2)
 
         # input and output stubs to the block pins
-        for net, x_from, x_to, pin in (
-            ("C", feeds["C_in"], blocks["XISTC"], "A"),
-            ("HN", feeds["HN"], blocks["XISTC"] + width, "Y"),
-            ("D", feeds["D_in"], blocks["XISTD"], "A"),
-            ("GN", feeds["GN"], blocks["XISTD"] + width, "Y"),
+        for net, x_from, name, pin in (
+            ("C", feeds["C_in"], "XISTC", "A"),
+            ("HN", feeds["HN"], "XISTC", "Y"),
+            ("D", feeds["D_in"], "XISTD", "A"),
+            ("GN", feeds["GN"], "XISTD", "Y"),
         ):
+            edge = 0.0 if pin == "A" else width
+            x_to, _ = span(name, edge, edge)
             draw.box(component, "Metal2", x_from, pin_y[pin] - half, x_to, pin_y[pin] + half)
 
         # Metal3 tracks that would pass too near the blocks' own Metal3
@@ -263,8 +297,8 @@ def _draw(cell: str, drive: int):
                                draw.nm(y + WIRE / 2 + SPACE))
                 near = (metal3 & kdb.Region(band)).bbox()
                 if not near.empty():
-                    for name, x0 in blocks.items():
-                        router.reserve(name, y, x0 + near.left * dbu, x0 + near.right * dbu)
+                    for name in blocks:
+                        router.reserve(name, y, *span(name, near.left * dbu, near.right * dbu))
 
     # -----------------------------------------------------------------------
     # Frame, taps and supplies
@@ -286,7 +320,8 @@ def _draw(cell: str, drive: int):
     for name, x0 in blocks.items():
         router.keep(name, x0, 0.0, x0 + width, height)
 
-    for x in (n_start, n_end - 1.0, o_start):
+    ptaps = (n_start, n_end - 1.0) if buffered else (n_start, n_end - 1.0, o_start)
+    for x in ptaps:
         frame.ptap(component, x, 0.60, 2.0)
         draw.box(component, "Metal1", x + 0.07, 0.2, x + 1.93, 1.0)
     for name in ("MN1", "MI_N", "MBG_N", "MBH_N"):

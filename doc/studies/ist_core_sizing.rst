@@ -76,7 +76,7 @@ ist, pd x1.5   slow       882    1400   88/81      257/191    3969    0.138
 ist, pd x1.5   cross_low  1286   1180   68/62      174/153    7198    0.465
 ist, pu x1.5   typ        555    829    58/54      165/129    5586    0.182
 ist, pu x1.5   slow       1256   1478   89/81      257/191    4899    0.300
-ist, pu x1.5   cross_low  never switches
+ist, pu x1.5   cross_low  none   none   none       none       none    none
 ist, pd x2     typ        416    849    58/54      165/129    4914    0.075
 ist, pd x2     slow       723    1363   88/81      257/191    3989    0.092
 ist, pd x2     cross_low  736    1043   66/62      173/153    6439    0.198
@@ -89,7 +89,8 @@ The variants differ as follows. "dcvs" is ls_up_dcvs_x1 with the new output
 stage. "ist, dcvs core" keeps the DCVS core (MN1 4 um, MN3 6 um, MP3 3 um, MP1
 0.75 um). "pd x1.5" takes MN1 6 um, MN3 9 um and MP1 1 um, "pu x1.5" adds MP3
 4.5 um and MP1 1.5 um to it, "pd x2" takes MN1 8 um, MN3 12 um and MP1 1 um,
-and "all x2" adds MP3 4.5 um and MP1 1.25 um to that.
+and "all x2" adds MP3 4.5 um and MP1 1.25 um to that. "pu x1.5" never
+switched at cross_low, so it has no figures there.
 
 4. Findings
 ===========
@@ -123,3 +124,60 @@ The three-stage output gives 58 ps and 54 ps at 10 fF and 165 ps and 129 ps at
 50 fF at typ, and 88/81 ps and 257/191 ps at slow, below the kit's 111/127 ps,
 207/221 ps, 204/195 ps and 367/339 ps in every case, with the load on C left as
 it was.
+
+5. Extracted cell
+=================
+
+The layout places the buffer of C (XISTC, MBH) left of the core and the output
+stage's first two inverters beside C's drains, and the buffer of D right of the
+VDD well. Magic's extraction gives 14.1 fF of wiring on C and 10.8 fF on D,
+against 6.5 fF and 4.2 fF in ls_up_dcvs_x1, and about 5.5 fF of each is the A
+wire inside an ist_hv block. A first placement with both blocks right of the
+core had 20.9 fF and 15.8 fF.
+
+On the datasheet bench (doc/datasheet.rst, section 5.2) the extracted cell gives
+709 ps rising and 1299 ps falling at typ, and 1250 ps and 2124 ps at slow,
+against 416 ps and 849 ps, and 723 ps and 1363 ps, for the chosen variant on
+the schematic. The difference is the wiring of C, D, VG, VH and of the A inputs
+inside the ist_hv blocks.
+
+The input range of the extracted cell, from ``make ist-range``
+(benches/ist_dc/run.py --range), is listed below. C_low and C_high are the
+levels that C and D reach within one 5 ns bit at 200 Mb/s, and the floors are
+those of C and D with their own pull-up fully on. At the cross corners the
+least of 30 mismatch samples is given beside the nominal figure.
+
+============== ========== ========== ========== ========== ============ ============
+corner         C_low (V)  C_high (V) floor C    floor D    order (mV)   range (mV)
+============== ========== ========== ========== ========== ============ ============
+typ            0.000      3.300      0.075      0.075      342          879
+slow           0.000      2.999      0.092      0.092      331          811
+cross_low      0.000      3.599      0.198      0.198      256          982
+cross_low_cold 0.000      3.600      0.146      0.146      385          977
+============== ========== ========== ========== ========== ============ ============
+
+The least range margin over 30 mismatch samples was 965.7 mV at cross_low and
+960.3 mV at cross_low_cold (seed 13 in both), where the least order margin was
+226 mV. The least gap is everywhere the one between C_low and Vth_ST_L, because
+C and D reach their rails within the bit, and the floors stay 1.13 V or more
+below Vth_L.
+
+Both extracted up-shifters switch in every one of 30 mismatch samples at
+cross_low and at cross_low_cold, from ``benches/ist_core_sizing/run.py
+--mismatch`` (four cycles at 100 MHz with 10 fF, the latch started from A low
+with .nodeset). The slowest delays over the samples are listed below.
+
+============== ============== ======== ============ ============
+cell           corner         switch   tpLH max     tpHL max
+                                       (ps)         (ps)
+============== ============== ======== ============ ============
+ls_up_dcvs_x1  cross_low      30 of 30 1047         1724
+ls_up_dcvs_x1  cross_low_cold 30 of 30 738          1320
+ls_up_ist_x1   cross_low      30 of 30 1205         1611
+ls_up_ist_x1   cross_low_cold 30 of 30 854          1158
+============== ============== ======== ============ ============
+
+A first run of this check without the .nodeset lost two samples of
+ls_up_ist_x1 at cross_low_cold, where ngspice found no operating point for the
+transient (gmin and source stepping failed). The check now stops on such a
+failure instead of counting it as a cell that does not switch.

@@ -165,7 +165,9 @@ ThickGateOx covers the whole block. Only Metal1 to Metal3 are used, so the
 straps of a pad-pitch frame can pass over it. The net S carries a text label
 without a pin, so that benches can probe it on the extracted netlist.
 
-ls_up_dcvs_x1 places its devices between x = 14.8 um and x = 55.3 um of the 80
-um frame, which leaves 24.7 um on the right and 14.8 um on the left, 14.24 um
-high between the rails. Two copies side by side take 17.5 um of the right-hand
-room, and the remaining 7.2 um hold two hv inverters.
+The first ls_up_dcvs_x1 placed its devices between x = 14.8 um and x = 55.3 um
+of the 80 um frame, which left 24.7 um on the right and 14.8 um on the left,
+14.24 um high between the rails, so two copies side by side and two hv inverters
+fit in the right-hand room. ls_up_ist_x1 places them apart instead, one left of
+its core (x = 1.2 um to 10.0 um) and one right of its VDD well (from x = 57.1
+um), to keep the wires of C and D short.
