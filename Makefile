@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 SHELL   := /bin/bash
+# a study piped into tee fails with its own status
+.SHELLFLAGS := -o pipefail -c
 VENV    ?= .venv
 STAMP   := $(VENV)/.installed
 PYTHON  ?= $(VENV)/bin/python
@@ -26,7 +28,7 @@ define step
 endef
 
 .PHONY: all venv build views extract char quiescent-deck check-template ist-check ist-order-check \
-	ist-glitch-check test signoff ci corners \
+	ist-glitch-check short-pulse compare-rates test signoff ci corners \
 	pending studies dcvs-sizing rail-drop eq6-plateau ist-thresholds ist-range ist-core-sizing datasheet
 
 all: build
@@ -88,11 +90,9 @@ check-template:
 	  if [ $$status -ne 0 ]; then cat $(OUT)/template/$$cell.txt; exit 1; fi; \
 	done
 
-# The row ist_glitches is refused by signoff (signoff/pending), so this run of
-# the same deck on the extracted ist_hv stands in for it.
-ist-check: ist-glitch-check
+# the decks of the rows ist_order and ist_glitches outside signoff, at typ and slow
+ist-check: ist-order-check ist-glitch-check
 
-# the threshold order alone, at typ and slow against the row ist_order
 ist-order-check: $(STAMP)
 	$(PYTHON) benches/ist_dc/run.py --corner typ --corner slow --check ist_order --runs $(OUT)/ist_check -j $(JOBS)
 
@@ -112,7 +112,7 @@ signoff:
 # Studies
 # ---------------------------------------------------------------------------
 
-studies: dcvs-sizing rail-drop eq6-plateau ist-thresholds ist-range ist-core-sizing
+studies: dcvs-sizing rail-drop eq6-plateau ist-thresholds ist-range ist-core-sizing compare-rates
 
 dcvs-sizing: $(STAMP)
 	$(PYTHON) benches/dcvs_sizing/run.py $(OUT)/dcvs_sizing
@@ -136,6 +136,14 @@ ist-thresholds: $(STAMP)
 ist-range: $(STAMP)
 	$(PYTHON) benches/ist_dc/run.py --range --runs $(OUT)/ist_range -j $(JOBS) | tee $(OUT)/ist_range.txt
 
+# short input pulses of both polarities on the extracted ls_up_ist_x1 at typ, slow and cross_low
+short-pulse: $(STAMP)
+	$(PYTHON) benches/short_pulse/run.py --runs $(OUT)/short_pulse -j $(JOBS) | tee $(OUT)/short_pulse.txt
+
+# PRBS7 at 500 Mb/s and 1 Gb/s through both up-shifters and the kit's sg13g2_LevelUp
+compare-rates: $(STAMP)
+	$(PYTHON) benches/compare/rates.py --out $(OUT)/compare/rates --jobs $(JOBS) | tee $(OUT)/compare_rates.txt
+
 # core and output stage variants on the schematic, and both up-shifters over mismatch
 ist-core-sizing: $(STAMP)
 	$(PYTHON) benches/ist_core_sizing/run.py $(OUT)/ist_core_sizing -j $(JOBS) | tee $(OUT)/ist_core_sizing.txt
@@ -156,7 +164,7 @@ ci:
 	$(call step,extract,$(MAKE) --no-print-directory extract)
 	$(call step,characterisation,$(MAKE) --no-print-directory char)
 	$(call step,template rules,$(MAKE) --no-print-directory check-template)
-	$(call step,ist_hv glitch check,$(MAKE) --no-print-directory ist-check)
+	$(call step,short-pulse sweep,$(MAKE) --no-print-directory short-pulse)
 	$(call step,signoff run,$(MAKE) --no-print-directory signoff)
 	@$(MAKE) --no-print-directory pending
 

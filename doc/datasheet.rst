@@ -289,6 +289,86 @@ slow           A low          233.6            1619.0
 slow           A high         764.5            1578.8
 ============== ============== ================ ===================
 
+5.4 PRBS7 jitter
+----------------
+
+PRBS7 (x^7 + x^6 + 1, seed all ones) drives A with 50 ps edges and Y carries
+10 fF. Each run starts from the DC state, runs two periods of 127 bits and
+measures the second, each cell in its own ngspice process with a 50 ps step
+limit. The mean delays are those of the measured period. The data-dependent
+jitter (DDJ) is the peak-to-peak spread of the delays of one edge sense, the
+larger of the two, so it leaves out the rise and fall mismatch, which is given
+apart. A cell that loses an edge gives no figure, and the number of lost edges
+of the 64 in the period is shown instead.
+
+At the bank's rate of 200 Mb/s the compare bench (benches/compare/bench.py,
+signoff's bench compare) gives the figures below. They are judged by the rows
+ist_skew_gain and ist_ddj_gain, which ask for 1 ps or more of each gain.
+
+=========================== ============ ============= ============ =============
+figure at 200 Mb/s          ls_up_ist_x1 ls_up_dcvs_x1 ls_up_ist_x1 ls_up_dcvs_x1
+                            typ          typ           slow         slow
+=========================== ============ ============= ============ =============
+tpLH / tpHL (ps)            709 / 1300   551 / 1750    1250 / 2126  994 / 2857
+rise and fall mismatch (ps) 591          1199          876          1864
+DDJ, rise / fall (ps)       0.0 / 2.8    2.3 / 33.4    0.4 / 7.6    22.8 / 105.0
+lost edges                  0            0             0            0
+skew gain (ps)              608.8                      987.4
+DDJ gain (ps)               30.6                       97.4
+=========================== ============ ============= ============ =============
+
+The figures above are those of a run of benches/compare/bench.py at each corner
+made outside signoff with the corner's models (``taskset -c 2-7``), and signoff's
+own run in CI gives the rows' values. The 50 ps step limit was chosen by
+benches/compare/step_study.py, whose output crossings over the first 28 bits
+agreed within 0.12 ps (ls_up_ist_x1, typ) and 0.63 ps (ls_up_dcvs_x1, slow) with
+a 1 ps run.
+
+At 500 Mb/s and 1 Gb/s the same measure gives the table below, from
+``make compare-rates`` (benches/compare/rates.py). These are figures and gate
+nothing.
+
+================ ============ ============= ============== ============ ============= ==============
+figure           ls_up_ist_x1 ls_up_dcvs_x1 sg13g2_LevelUp ls_up_ist_x1 ls_up_dcvs_x1 sg13g2_LevelUp
+                 typ          typ           typ            slow         slow          slow
+================ ============ ============= ============== ============ ============= ==============
+500 Mb/s
+tpLH / tpHL (ps) 708 / 1297   515 / 1698    547 / 634      lost 16      lost 27       1308 / 1247
+mismatch (ps)    589          1183          87                                        61
+DDJ (ps)         5.1          127.6         0.2                                       38.2
+1 Gb/s
+tpLH / tpHL (ps) lost 28      lost 32       532 / 634      lost 43      lost 40       lost 42
+mismatch (ps)                               102                                       
+DDJ (ps)                                    30.8                                      
+================ ============ ============= ============== ============ ============= ==============
+
+Neither up-shifter carries 1 Gb/s at either corner, nor 500 Mb/s at slow, where
+the kit's cell carries it. The architecture's DDJ goal at 1 Gb/s (40 ps at typ)
+is therefore not met. The kit's 117 ps of the architecture's target table is
+larger than its 30.8 ps here, which suggests that it counts the rise and fall
+mismatch (102 ps) as well.
+
+5.5 Ripple tolerance and short pulses
+-------------------------------------
+
+The ist_tran bench (section 7.2) also drives ls_up_ist_x1 with ramps of A, a
+ramp that stops and turns back at mid-rail and a monotonic rippled ramp, judged
+against the cell's own DC switching levels of A (0.615 V both ways at typ, 0.570
+V rising and 0.554 V falling at slow). No stray output pulse was found at typ or
+slow in the run of benches/ist_tran/run.py on the extracted netlists. No
+amplitude of the tolerance lists made ls_up_ist_x1 cross 50% more than once per
+ramp, so its ripple tolerance is only known to be at least 100 mV at 100 MHz,
+40 mV at 400 MHz and 80 mV at 1 GHz.
+
+``make short-pulse`` (benches/short_pulse/run.py) drives the extracted cell with
+single pulses of both polarities, 20 ps to 2 ns wide, from the DC state, at
+typ, slow and cross_low. After every pulse Y settled at the level of the final
+A, and the supply current, averaged over 1 ns with gear integration 50 ns after
+the pulse, stayed within 14 nA (VDDH) and 2.6 nA (VDD) of the operating point of
+that state. Y followed a high pulse from 500 ps and a low pulse from 1500 ps at
+typ, from 700 ps and 2000 ps at slow, and from 1000 ps and 1500 ps at
+cross_low, and shorter pulses left it where it was.
+
 6. iso_and_lv
 =============
 
@@ -396,10 +476,11 @@ While the Schmitt half holds, Y follows an inverter without hysteresis, so a
 ripple on a slow input that crosses the active threshold more than once is
 passed to Y. The ripple tolerance below is the largest peak-to-peak sine ripple
 on a 100 ns ramp, from a fixed list of amplitudes and in each of four phases,
-for which Y crosses 50% once per ramp. It was made by ``make ist-glitch-check``
-(benches/ist_tran/run.py, the ist_tran deck) and gates nothing. On the same run
-no stray output pulse was found on ramps of 1 ns to 100 ns, on ramps that stop
-at 45% and 55% of VDDH and turn back, or on ramps with a monotonic 50 mV ripple.
+for which Y crosses 50% once per ramp. It was made by benches/ist_tran/run.py
+(the ist_tran deck, which also drives ls_up_ist_x1, section 5.5) on the
+extracted netlists and gates nothing. On the same run no stray output pulse was
+found on ramps of 1 ns to 100 ns, on ramps that stop short of mid-rail or past
+it and turn back, or on ramps with a monotonic 50 mV ripple.
 
 =================== ======= =======
 ripple frequency    typ     slow

@@ -105,7 +105,7 @@ A second reading of the plan raised five cases. Each was checked by the shortest
    * - S2
      - A short input pulse can leave ls_up_ist_x1 with C between its Schmitt thresholds, held high by the wrong threshold while a pull-up and the pull-down fight.
      - Rule for ls_up_ist_x1: the floor of C and of D with their own pull-up fully on must lie 25 mV or more below Vth_L, and a sweep of short input pulses must end with a valid Y and no static current.
-     - not built yet (unbuilt:bench:short_pulse)
+     - in force: row ist_input_range, and make short-pulse in CI (no width of 20 ps to 2 ns fails at typ, slow or cross_low)
    * - S3
      - Thin Metal1 rails carry the bank's VSS current, so eight out channels falling together lift the far cell's ground. A resistive model of the bank gave 0.84 V fed from one end and 0.38 V fed from both (doc/studies/rail_drop.rst).
      - Metal4 and Metal5 straps, 2 um wide, lie over both rails in every pad-pitch cell and are tied to the rails every 4.8 um (spec/template.toml). A bank run of the extracted channels switching together is still to come.
@@ -175,7 +175,7 @@ A further review covered the inverse-Schmitt-trigger cells and the steps that ca
      - high
      - A stray pulse is an output crossing that no input crossing of Vth_L or Vth_H explains. The gated ripple is fixed and keeps the ramp monotonic, and the ripple tolerance is printed as a figure that gates nothing.
      - the glitch detector's tests with a plain inverter's recorded response, row ist_glitches
-     - fixed for ist_hv; ls_up_ist_x1 open (step 5)
+     - fixed; the ist_tran bench judges ist_hv and ls_up_ist_x1 against their own switching levels, row ist_glitches
    * - G2
      - No single inverter on C meets the kit's falling output slew, because Y falls only as C rises and a wider inverter loads C. A 5 by 2.5 um inverter slowed the DCVS's slow tpHL from 2.4 ns to 3.7 ns.
      - high
@@ -187,7 +187,7 @@ A further review covered the inverse-Schmitt-trigger cells and the steps that ca
      - medium
      - The settled current is taken from an operating point of the final state, or as a 1 ns average with gear integration.
      - the short-pulse sweep
-     - open (step 5)
+     - fixed; the short-pulse sweep takes the settled current as a 1 ns average with gear integration against an operating point of the final state
    * - G4
      - The floor of C with the opposite pull-up on is 0 V by construction and bounds nothing. The binding floor, with C's own pull-up on, is about 0.13 V at typ but 1.22 V at cross_low, above a trial IST's Vth_L of 1.18 V.
      - medium
@@ -199,7 +199,7 @@ A further review covered the inverse-Schmitt-trigger cells and the steps that ca
      - medium
      - Two PRBS7 periods are run and the second is measured, and a test checks that the first measured edge is no outlier.
      - the jitter measure's tests, compare rows
-     - open (steps 5 and 9)
+     - fixed for the compare bench (a test of the first measured edge on recorded runs of both cells); the bank jitter comes in step 9
    * - G6
      - With the DCVS core of ls_up_dcvs_x1, a trial IST and a 1.5 by 2 um output inverter, the IST cell rose in 533 ps against the DCVS's 327 ps at typ, because the IST's eight input gates load C and D, and C's floor at cross_low (1.52 V) lay above the trial Vth_L.
      - medium

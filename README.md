@@ -21,7 +21,7 @@ On a fresh clone, two commands do all the set-up and the work:
 
     make build      # every cell that exists, into build/
     make ci         # unit tests, build, extraction, characterisation, template rules,
-                    # the ist_hv glitch check, signoff run
+                    # the short-pulse sweep, signoff run
 
 Both first make the Python venv (.venv, Python 3.12) with `make venv`. It installs the package with uv and compiled bytecode, and ihp-gdsfactory with --no-deps, and a stamp file (.venv/.installed) makes a second call cost nothing. If ihp-gdsfactory can't be imported, the layer map is read from the kit's sg13g2.lyp instead.
 
@@ -53,7 +53,9 @@ Every command fails with a one-line error and a non-zero exit on an unknown cell
 | `make views` | copies build/lib into lib/, rebuilds, and copies the LEF and Verilog into lef/ and verilog/, which are committed |
 | `make check-template` | runs rules/template.drc (well gaps by supply) on every built cell |
 | `make dcvs-sizing`, `make rail-drop`, `make eq6-plateau`, `make ist-thresholds`, `make ist-range`, `make ist-core-sizing` | the studies of doc/studies/ (`ist-thresholds`: the four thresholds of the extracted ist_hv at every corner and the hand calculation; `ist-range`: the input range of the extracted ls_up_ist_x1 at typ, slow and the cross corners with 30 mismatch samples there; `ist-core-sizing`: the core variants and both up-shifters over mismatch at the cross corners) |
-| `make ist-check` | the ist_tran deck on the extracted ist_hv at typ and slow against the row ist_glitches, which signoff refuses to run (signoff/pending); `make ist-order-check` does the same for the row ist_order |
+| `make short-pulse` | short input pulses (20 ps to 2 ns, both polarities) on the extracted ls_up_ist_x1 at typ, slow and cross_low; fails where Y settles wrong or the supply current stays above its quiescent value by more than 100 nA |
+| `make compare-rates` | PRBS7 at 500 Mb/s and 1 Gb/s through both up-shifters and the kit's sg13g2_LevelUp, a datasheet table |
+| `make ist-check` | the decks of the rows ist_order and ist_glitches on the extracted cells at typ and slow, outside signoff, against the rows' bounds (`make ist-order-check` and `make ist-glitch-check` run one each) |
 | `make datasheet` | the figures of doc/datasheet.rst from the extracted netlists and the kit's sg13g2_LevelUp, into build/datasheet |
 | `make quiescent-deck` | writes benches/quiescent/quiescent.sp from the cell table |
 | `delis bank`, `delis jitter`, `make corners` | not built yet (signoff/pending) |
@@ -80,7 +82,7 @@ The folders follow the flow from drawing to sign-off.
 | delis/ | the package: cli.py, template.py, kit.py, layout/, cells/, views/, char/, analysis/ |
 | schematics/ | SPICE schematics, one per cell, never derived from the layout |
 | spec/ | template.toml, corners.toml |
-| benches/ | ngspice decks and runners: quiescent, plateau, ist_dc and ist_tran (signoff's benches), datasheet, dcvs_sizing, ist_core_sizing, rail_drop |
+| benches/ | ngspice decks and runners: quiescent, plateau, ist_dc, ist_tran and compare (signoff's benches), short_pulse, datasheet, dcvs_sizing, ist_core_sizing, rail_drop |
 | rules/ | template.drc (KLayout) |
 | signoff/ | delis.toml, delis.limits.toml (locked copy), pending |
 | lib/, lef/, verilog/ | committed views |
