@@ -575,6 +575,8 @@ def test_check_just_either_side_of_the_row(tmp_path, monkeypatch, capsys, count,
 
 @pytest.mark.parametrize("option", ["--netlist", "--shifter"])
 def test_check_without_a_netlist_fails(tmp_path, capsys, option):
-    assert runner().main([option, str(tmp_path / "none.spice"), "--check", "ist_glitches",
+    # the other netlist exists, so only the one under test is missing, built tree or not
+    other = "--shifter" if option == "--netlist" else "--netlist"
+    assert runner().main([option, str(tmp_path / "none.spice"), other, __file__, "--check", "ist_glitches",
                           "--runs", str(tmp_path)]) == 1
     assert "netlist missing: " + str(tmp_path / "none.spice") in capsys.readouterr().err
