@@ -149,9 +149,10 @@ typ    1.346      1.220    1.898    1.781      -125
 slow   1.264      1.141    1.739    1.657      -122
 ====== ========== ======== ======== ========== ===========
 
-Vth_ST_L lies above Vth_L and Vth_ST_H below Vth_H. In the signoff run the
-fault failed the row ist_order_mismatch in all 30 samples (-157 mV to -117 mV),
-and the stand-in check ``make ist-order-check`` failed on it too.
+Vth_ST_L lies above Vth_L and Vth_ST_H below Vth_H. In the last signoff run of
+this issue the fault failed the row ist_order at typ and slow (-125 mV and -122
+mV on the extracted cell) and the row ist_order_mismatch in all 30 samples
+(-157 mV to -117 mV).
 
 6. Layout
 =========
