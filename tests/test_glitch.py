@@ -9,7 +9,7 @@ import pytest
 
 from delis.analysis import glitch
 from delis.analysis.glitch import GlitchError
-from delis.analysis.thresholds import crossings
+from delis.analysis.waveform import crossings
 from delis.analysis.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -8,7 +8,7 @@ import pytest
 
 from delis.analysis import short_pulse
 from delis.analysis.short_pulse import ShortPulseError
-from delis.analysis.thresholds import crossings
+from delis.analysis.waveform import crossings
 from delis.char.corners import Corner
 
 NS = 1e-9

@@ -82,3 +82,8 @@ def test_garbled_wrdata_fails(tmp_path, text, words):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(WaveformError, match="missing"):
         waveform.read_wrdata(tmp_path / "none.txt", ["v(a)"])
+
+
+def test_every_crossing_in_order_with_its_sense():
+    assert waveform.crossings(TIME, RAMP, 0.5) == [(1.5, True), (3.5, False)]
+    assert waveform.crossings(TIME, RAMP, 2.0) == []

@@ -9,8 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from delis.analysis import thresholds
-from delis.analysis.thresholds import crossings
-from delis.analysis.waveform import read_columns, read_sweep
+from delis.analysis.waveform import crossings, read_columns, read_sweep
 from delis.cells import CELLS
 from delis.char.arcs import evaluate as logic
 from delis.char.simulate import OPTIONS

@@ -53,13 +53,7 @@ class Crossing:
 def crossings(time, values, level: float) -> list[Crossing]:
     """Every crossing of level, in time order."""
     waveform.check(time, values)
-    found = []
-    for k in range(1, len(time)):
-        before, after = values[k - 1], values[k]
-        if (before < level) != (after < level):
-            at = time[k - 1] + (level - before) * (time[k] - time[k - 1]) / (after - before)
-            found.append(Crossing(at, after > before))
-    return found
+    return [Crossing(at, rising) for at, rising in waveform.crossings(time, values, level)]
 
 
 # ---------------------------------------------------------------------------

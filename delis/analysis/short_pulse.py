@@ -7,8 +7,7 @@ from pathlib import Path
 
 from delis.analysis import limits
 from delis.analysis.measure import figures
-from delis.analysis.thresholds import crossings
-from delis.analysis.waveform import WaveformError, integral, read_columns
+from delis.analysis.waveform import WaveformError, crossings, integral, read_columns
 from delis.cells import CELLS
 from delis.char.arcs import evaluate
 from delis.char.simulate import header

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from delis.analysis.waveform import WaveformError, read_sweep
+from delis.analysis.waveform import WaveformError, crossings, read_sweep
 
 SWEEP_FILES = ("up.txt", "down.txt")     # written by the ist_dc and ist_tran decks
 COLUMNS = ["a", "s", "y"]
@@ -41,17 +41,6 @@ class Thresholds:
 # ---------------------------------------------------------------------------
 # Measured: DC sweeps of A up and down
 # ---------------------------------------------------------------------------
-
-def crossings(sweep: list[float], values: list[float], level: float) -> list[tuple[float, bool]]:
-    """Every crossing of level in sweep order, as (input, rising)."""
-    found = []
-    for k in range(1, len(sweep)):
-        before, after = values[k - 1], values[k]
-        if (before < level) != (after < level):
-            at = sweep[k - 1] + (level - before) * (sweep[k] - sweep[k - 1]) / (after - before)
-            found.append((at, after > before))
-    return found
-
 
 def _first_fall_or_rise(sweep, values, level, rising: bool, what: str) -> tuple[float, int]:
     found = crossings(sweep, values, level)

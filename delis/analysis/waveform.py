@@ -115,6 +115,17 @@ def check(time: list[float], *values: list[float]):
 # Measures
 # ---------------------------------------------------------------------------
 
+def crossings(scale, values, level: float) -> list[tuple[float, bool]]:
+    """Every crossing of level in the order of scale (time or a swept source), as (at, rising)."""
+    found = []
+    for k in range(1, len(scale)):
+        before, after = values[k - 1], values[k]
+        if (before < level) != (after < level):
+            at = scale[k - 1] + (level - before) * (scale[k] - scale[k - 1]) / (after - before)
+            found.append((at, after > before))
+    return found
+
+
 def crossing(time, values, level: float, rising: bool, start: float = -math.inf,
              stop: float = math.inf) -> float:
     """First time after start at which values cross level in the given sense."""

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
 from delis import kit  # noqa: E402
-from delis.analysis.thresholds import crossings  # noqa: E402
+from delis.analysis.waveform import crossings  # noqa: E402
 from delis.analysis.waveform import read_columns, read_sweep  # noqa: E402
 from delis.char.simulate import run  # noqa: E402
 
