@@ -39,6 +39,10 @@ typ    tt      1.20    3.30     25
 slow   ss      1.08    3.00     125
 ====== ======= ======= ======== ========
 
+Both up-shifters need VDD whenever VDDH is up. With VDD off, the latch node that
+A held low floats, so Y drifts to an undefined level and the cell draws far more
+from VDDH than its leakage.
+
 The input A is driven by an ideal source from VSS to VDD with a slew of 50 ps
 from 20% to 80%, which is a linear ramp of 83.3 ps from 0% to 100%. Y is loaded
 with 10 fF unless a figure names 50 fF. EN of iso_and_lv is held at VDD, except
@@ -400,17 +404,20 @@ cross twice. The compact cell's switching level of A lies 12 mV apart for the
 two directions at typ, where the first layout's lay at 0.615 V both ways.
 
 ``make short-pulse`` (benches/short_pulse/run.py) drives the extracted cell with
-single pulses of both polarities, 20 ps to 2 ns wide, from the DC state, at
-typ, slow and cross_low. In its run on the compact layout (``taskset -c 0-5
+single pulses of both polarities from the DC state, at typ, slow and cross_low.
+The widths of its list are 20, 30, 50, 70, 100, 150, 200, 300, 500, 700, 1000,
+1500 and 2000 ps. Widths are taken at 50% of VDD, with edges of 50 ps from 0 to
+100%. In its run on the compact layout (``taskset -c 0-5
 .venv/bin/python benches/short_pulse/run.py -j 6``, 1.1 minutes) Y settled at
 the level of the final A after every pulse, and the supply current, averaged
 over 1 ns with gear integration 50 ns after the pulse, stayed within 11.9 nA
 (VDDH) and 2.2 nA (VDD) of the operating point of that state. Y followed a high
-pulse from 500 ps and a low pulse from 700 ps at typ, from 1000 ps and 1500 ps
-at slow, and from 1500 ps and 1000 ps at cross_low, and shorter pulses left it
-where it was. The first layout followed from 500 ps and 1500 ps at typ, 700 ps
-and 2000 ps at slow, and 1000 ps and 1500 ps at cross_low, and stayed within 14
-nA and 2.6 nA.
+pulse of 500 ps and a low pulse of 700 ps at typ, of 1000 ps and 1500 ps at
+slow, and of 1500 ps and 1000 ps at cross_low, and the next shorter width of the
+list left it where it was. The first layout followed a high pulse of 500 ps and
+a low pulse of 1500 ps at typ, of 700 ps and 2000 ps at slow, and of 1000 ps and
+1500 ps at cross_low, and the next shorter width of the list left it where it
+was. It stayed within 14 nA and 2.6 nA.
 
 6. iso_and_lv
 =============
