@@ -407,17 +407,16 @@ two directions at typ, where the first layout's lay at 0.615 V both ways.
 single pulses of both polarities from the DC state, at typ, slow and cross_low.
 The widths of its list are 20, 30, 50, 70, 100, 150, 200, 300, 500, 700, 1000,
 1500 and 2000 ps. Widths are taken at 50% of VDD, with edges of 50 ps from 0 to
-100%. In its run on the compact layout (``taskset -c 0-5
-.venv/bin/python benches/short_pulse/run.py -j 6``, 1.1 minutes) Y settled at
-the level of the final A after every pulse, and the supply current, averaged
-over 1 ns with gear integration 50 ns after the pulse, stayed within 11.9 nA
-(VDDH) and 2.2 nA (VDD) of the operating point of that state. Y followed a high
-pulse of 500 ps and a low pulse of 700 ps at typ, of 1000 ps and 1500 ps at
-slow, and of 1500 ps and 1000 ps at cross_low, and the next shorter width of the
-list left it where it was. The first layout followed a high pulse of 500 ps and
-a low pulse of 1500 ps at typ, of 700 ps and 2000 ps at slow, and of 1000 ps and
-1500 ps at cross_low, and the next shorter width of the list left it where it
-was. It stayed within 14 nA and 2.6 nA.
+100%. In its run on the compact layout (``taskset -c 0-5 .venv/bin/python
+benches/short_pulse/run.py -j 6``, 1.1 minutes) Y settled at the level of the
+final A after every pulse, and the supply current, averaged over 1 ns with gear
+integration 50 ns after the pulse, stayed within 11.9 nA (VDDH) and 2.2 nA (VDD)
+of the operating point of that state. Y followed a high pulse of 500 ps and a
+low pulse of 700 ps at typ, of 1000 ps and 1500 ps at slow, and of 1500 ps and
+1000 ps at cross_low. The first layout followed a high pulse of 500 ps and a low
+pulse of 1500 ps at typ, of 700 ps and 2000 ps at slow, and of 1000 ps and 1500
+ps at cross_low, and stayed within 14 nA and 2.6 nA. In both layouts the next
+shorter width of the list left Y where it was.
 
 6. iso_and_lv
 =============
